@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/plavr.toml
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
 
-.PHONY: all table test pytest signoff netlists plots clean
+.PHONY: all table test pytest signoff netlists layout plots clean
 
 all: table
 
@@ -31,6 +31,20 @@ signoff:
 netlists:
 	$(PYTHON) scripts/gen_divider.py
 	$(PYTHON) scripts/gen_bandgap_core.py > cells/bandgap_core.spice
+
+# Draw the bandgap core and add the rhigh layers that Magic leaves out
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/bandgap_core.gds
+
+build/layout/bandgap_core.gds: layout/bandgap_core.tcl layout/rhigh_layers.py
+	@mkdir -p build/layout
+	MAGIC_GDS=build/layout/bandgap_core.magic.gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_core.tcl \
+	  > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep "^bandgap_core:" build/layout/magic.log
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/bandgap_core.magic.gds $@
 
 clean:
 	rm -rf build
