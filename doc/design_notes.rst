@@ -36,6 +36,31 @@ Output noise is about twice the stretch limit
    to 35 ppm/C at ff_hot and lost headroom at ss_cold, so it was not kept.
    The stretch row output_noise stays unmet.
 
+Tuning segments could not be drawn as units
+   The short segments that tuned K and R_out / R_ctat (3.0 and 3.7 um
+   beside 7.4 um units) cannot be interleaved with the other units in a
+   matched layout. Every core resistor is now made of one rhigh unit
+   (w = 0.5 um, l = 3.64 um, about 11.1 kOhm) in whole numbers: 6 for
+   R_ptat, 45 for each R_ctat and 35 for R_out, so K = 7.50 and
+   R_out / R_ctat = 0.778. The drift moves by about 100 ppm/C for each unit
+   of K, so three units in R_ptat were too coarse (``signoff sim
+   signoff/plavr.toml drift``, counts written into the netlist by a sweep
+   that is not kept):
+
+   ===============  =====  ================  =====================
+   Units            K      tt drift (ppm/C)  ss_cold, ff_hot
+   ===============  =====  ================  =====================
+   3, 22, 17        7.33   38.7              34.6, 33.2
+   3, 23, 18        7.67   26.7              30.5, 32.1
+   5, 37, 29        7.40   23.4              19.2, 18.1
+   4, 30, 23        7.50   8.7 (VREF 0.787)  5.8, 5.0
+   6, 45, 35        7.50   6.5 (VREF 0.798)  3.9, 3.5
+   ===============  =====  ================  =====================
+
+   The last row is kept. VREF is 0.798 V at tt and 0.800 V at ss_cold and
+   ff_hot, and VOUT is 1.195 V at tt and 10 mA (``signoff sim
+   signoff/plavr.toml function``).
+
 Start-up
 --------
 
@@ -143,3 +168,24 @@ String resistance too high at the cold corner
 Half a unit for exactly 1.5 x VREF
    A ratio of exactly 1.5 needs 187.5 units. Two units in parallel make the
    half unit, so the string uses one segment size throughout.
+
+Layout of the bandgap core
+--------------------------
+
+Metal2 pads under the minimum area
+   The first drawn core gave 311 M2.d and 7 M3.d faults in the kit's DRC
+   deck (``signoff run signoff/bandgap_core.toml --only drc``). The via
+   landing pads were 0.36 um square (0.130 um2) against 0.144 um2, and so
+   are the Metal2 pads that Magic's rhigh generator puts on every resistor
+   head (0.36 x 0.37 um). The pads are now 0.38 um square, and each head
+   gets a 0.4 um Metal2 patch. The same run then gives zero errors.
+
+Resistor interleave left R_ptat off centre
+   The first interleave filled the row slot by slot with the string that
+   lagged most behind its share. Its six R_ptat units ended with their
+   centroid five units (4.9 um) left of the row centre, so a gradient
+   along the row would move K. Each string now takes the slots nearest its
+   evenly spread places, and the two R_ctat strings take turns where their
+   places coincide. Every centroid then lies within 0.03 units of the
+   centre.
+

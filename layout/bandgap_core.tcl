@@ -56,26 +56,27 @@ set finish {ptat ptat ctata vss ctatb vss out vss}
 set used 0
 foreach {name count} $strings {
     incr used $count
-    set placed($name) 0
 }
 
-# Interleave the units, each string spread evenly along the row
-set order {}
-for {set slot 0} {$slot < $used} {incr slot} {
-    set best ""
-    foreach {name count} $strings {
-        set lag [expr {$count * ($slot + 0.5) / $used - $placed($name)}]
-        if {$best eq "" || $lag > $best_lag} {
-            set best $name
-            set best_lag $lag
+# Interleave the units: each string takes the slots nearest its evenly spread
+# places, and the two R_ctat strings take turns where their places coincide
+set places {}
+foreach {name count} $strings {
+    for {set k 0} {$k < $count} {incr k} {
+        set nudge [expr {$name eq "ctata" ? 0.01 : $name eq "ctatb" ? -0.01 : 0.0}]
+        if {$k % 2} {
+            set nudge [expr {-$nudge}]
         }
+        lappend places [list [expr {($k + 0.5) * $used / $count - 0.5 + $nudge}] $name]
     }
-    lappend order $best
-    incr placed($best)
+}
+set order {}
+foreach place [lsort -real -index 0 $places] {
+    lappend order [lindex $place 1]
 }
 set units [expr {$used + 2 * $dummies}]
 set order [concat [lrepeat $dummies dummy] $order [lrepeat $dummies dummy]]
-puts "bandgap_core: resistor row [join $order {}]"
+puts "bandgap_core: resistor row [string map {dummy D ptat P ctata A ctatb B out O} [join $order {}]]"
 
 # Draw the row as one rhigh device with a strip for every unit
 set row_y 6.5
