@@ -6,7 +6,7 @@ if {[info exists ::env(MAGIC_GDS)]} {
 }
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 
-# kit npn cells
+# Read the kit's npn cells
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load bandgap_core -force
@@ -47,7 +47,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # and one vertical Metal4 spine for each net shared by two of them
 array set spine {vss 1.0 va 2.0 vb 3.0 vref 4.0 ptat 5.0}
 
-# Resistor strings
+# Set out the resistor strings
 set unit_pitch 0.98
 set dummies 2
 set strings {ptat 6 ctata 45 ctatb 45 out 35}
@@ -96,7 +96,7 @@ proc track_y {end k} {
     return [expr {$row_y - 2.7 - 0.6 * $k}]
 }
 
-# Head stub from a strip end to a track, with its via
+# Run a head up or down to a track
 proc head_to {x end y} {
     global row_y head
     set sign [expr {$end eq "top" ? 1 : -1}]
@@ -105,7 +105,7 @@ proc head_to {x end y} {
     via 1 $x $y
 }
 
-# The generator's head pads on Metal2 fall short of the minimum area
+# Widen the head pads, since the generator's Metal2 pads fall short of the minimum area
 for {set i 0} {$i < $units} {incr i} {
     set x [expr {$row_x0 + $i * $unit_pitch}]
     foreach y [list [expr {$row_y - $head}] [expr {$row_y + $head}]] {
@@ -113,7 +113,7 @@ for {set i 0} {$i < $units} {incr i} {
     }
 }
 
-# Substrate tie and vss rail under the row
+# Tie the substrate under the row
 rect psc 6.0 [expr {$tie_y - 0.15}] [expr {$row_x0 + $units * $unit_pitch}] [expr {$tie_y + 0.15}]
 rect metal1 0.7 [expr {$tie_y - 0.25}] [expr {$row_x0 + $units * $unit_pitch}] [expr {$tie_y + 0.25}]
 stack $spine(vss) $tie_y 1 4
@@ -128,13 +128,13 @@ foreach name {ptat ctata ctatb out} {
     }
     set count [llength $xs]
 
-    # first unit's top head to its start net
+    # join the first head to the start net
     set net [dict get $start $name]
     set y [track_y top [dict get $top_track $net]]
     head_to [lindex $xs 0] top $y
     rect metal2 $spine($net) [expr {$y - 0.15}] [lindex $xs 0] [expr {$y + 0.15}]
 
-    # links
+    # link the units
     for {set k 1} {$k < $count} {incr k} {
         set end [expr {$k % 2 ? "bottom" : "top"}]
         set y [track_y $end [dict get $top_track $name]]
@@ -145,7 +145,7 @@ foreach name {ptat ctata ctatb out} {
         rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
 
-    # last unit's free head to its end net
+    # join the last head to the end net
     set x [lindex $xs end]
     set end [expr {$count % 2 ? "bottom" : "top"}]
     if {[dict get $finish $name] eq "vss"} {
@@ -157,7 +157,7 @@ foreach name {ptat ctata ctatb out} {
     }
 }
 
-# Dummies shorted over their body to the tie
+# Short the dummies to the tie
 for {set i 0} {$i < $units} {incr i} {
     if {[lindex $order $i] ne "dummy"} continue
     set x [expr {$row_x0 + $i * $unit_pitch}]
@@ -169,7 +169,7 @@ foreach net {va vb vref} {
 stack $spine(ptat) [track_y top [dict get $top_track ptat_end]] 2 4
 puts "bandgap_core: $units resistor units wired"
 
-# npn array, Q1 at the four centre places
+# Place the npn array, Q1 at the four centre places
 set pitch_x 6.7
 set pitch_y 7.11
 set array_x 15.35
@@ -184,13 +184,13 @@ for {set i 0} {$i < 6} {incr i} {
         set y [expr {$array_y + $j * $pitch_y}]
         place npn13G2 $x $y
 
-        # base to collector
+        # join base to collector
         rect metal1 [expr {$x + 0.6}] [expr {$y - 1.26}] [expr {$x + 1.5}] [expr {$y - 1.02}]
         rect metal1 [expr {$x + 0.6}] [expr {$y + 1.01}] [expr {$x + 1.5}] [expr {$y + 1.25}]
         rect metal1 [expr {$x + 1.15}] [expr {$y - 1.26}] [expr {$x + 1.5}] [expr {$y + 1.25}]
         via 1 [expr {$x + 1.37}] $y
 
-        # Q1 to its va track, Q2 to its ptat track
+        # take Q1 to va and Q2 to ptat
         if {$i in {2 3} && $j in {2 3}} {
             rect metal2 [expr {$x + 1.37}] [expr {$y - 0.18}] [expr {$x + 2.18}] [expr {$y + 0.18}]
             via 2 [expr {$x + 2.0}] $y
@@ -198,16 +198,16 @@ for {set i 0} {$i < 6} {incr i} {
             via 2 [expr {$x + 1.37}] $y
         }
 
-        # emitter to the vss line
+        # drop the emitter to vss
         via 2 $x $y
 
-        # ring ties on both sides
+        # contact the ring on both sides
         foreach side {-2.9 2.9} {
             rect psc [expr {$x + $side - 0.15}] [expr {$y - 2.5}] [expr {$x + $side + 0.15}] [expr {$y + 2.9}]
         }
     }
 
-    # column lines
+    # run the column lines
     rect metal3 [expr {$x - 0.4}] [expr {$vss_bus_y - 0.6}] [expr {$x + 0.4}] $top_row
     rect metal3 [expr {$x + 1.22}] [expr {$array_y - 0.5}] [expr {$x + 1.52}] [expr {$ptat_bus_y + 0.18}]
     via 2 [expr {$x + 1.37}] $ptat_bus_y
@@ -217,7 +217,7 @@ for {set i 0} {$i < 6} {incr i} {
     }
 }
 
-# Ring tie lines between and beside the columns
+# Join the ring ties between the columns
 set ring_top [expr {$top_row + 3.2}]
 for {set i 0} {$i <= 6} {incr i} {
     set x [expr {$array_x + $i * $pitch_x - $pitch_x / 2}]
@@ -227,7 +227,7 @@ for {set i 0} {$i <= 6} {incr i} {
     stack $center $vss_bus_y 1 3
 }
 
-# vss bus and net buses of the array
+# Draw the array buses
 set array_right [expr {$array_x + 5 * $pitch_x + 3.35}]
 rect metal1 [expr {$array_x - 3.35}] [expr {$vss_bus_y - 0.6}] $array_right [expr {$vss_bus_y + 0.6}]
 rect metal3 [expr {$spine(vss) - 0.2}] [expr {$vss_bus_y - 0.6}] $array_right [expr {$vss_bus_y + 0.6}]
@@ -238,7 +238,7 @@ rect metal2 [expr {$spine(va) - 0.2}] [expr {$va_bus_y - 0.18}] [expr {$array_x 
 stack $spine(va) $va_bus_y 2 4
 puts "bandgap_core: npn array wired"
 
-# PMOS mirror, two units per device in ABCDDCBA
+# Place the PMOS mirror, two units per device in ABCDDCBA
 set mirror_x 17.65
 set mirror_y 66.2
 set mirror_pitch 5.3
@@ -253,7 +253,7 @@ for {set k 0} {$k < 8} {incr k} {
     set flip [expr {$k >= 4}]
     place $mirror_cell $x $mirror_y [expr {$flip ? "h" : 0}]
 
-    # drain and source down to their tracks
+    # take drain and source to their tracks
     set drain_x [expr {$flip ? $x + 2.19 : $x - 2.19}]
     set source_x [expr {$flip ? $x - 2.19 : $x + 2.19}]
     foreach {sx net} [list $drain_x [lindex $pattern $k] $source_x vout] {
@@ -262,7 +262,7 @@ for {set k 0} {$k < 8} {incr k} {
         via 2 $sx $y
     }
 
-    # gate up to the gate bus
+    # lift the gate to its bus
     rect metal2 [expr {$x - 0.15}] [expr {$mirror_y + 2.2}] [expr {$x + 0.15}] $gate_y
 }
 rect metal2 [expr {$mirror_x - 3.0}] [expr {$gate_y - 0.15}] [expr {$last_x + 0.3}] [expr {$gate_y + 0.15}]
@@ -275,7 +275,7 @@ foreach {net k} $mirror_track {
     }
 }
 
-# Well and its tie to vout
+# Tie the well to vout
 rect nwell [expr {$mirror_x - 3.9}] [expr {$mirror_y - 2.5}] [expr {$last_x + 3.0}] [expr {$mirror_y + 4.4}]
 rect nsc [expr {$mirror_x - 3.0}] [expr {$tap_y - 0.15}] [expr {$last_x + 2.4}] [expr {$tap_y + 0.15}]
 rect metal1 [expr {$mirror_x - 3.5}] [expr {$tap_y - 0.25}] [expr {$last_x + 2.5}] [expr {$tap_y + 0.25}]
@@ -284,14 +284,14 @@ stack $tie_x $tap_y 1 3
 rect metal3 [expr {$tie_x - 0.15}] [expr {$mirror_y - 2.9}] [expr {$tie_x + 0.15}] $tap_y
 puts "bandgap_core: mirror wired"
 
-# Spines
+# Draw the spines
 foreach {net low high} [list vss $tie_y $vss_bus_y va [track_y top 4] [expr {$mirror_y - 3.5}] \
         vb [track_y top 5] [expr {$mirror_y - 4.1}] vref [track_y top 6] [expr {$mirror_y - 4.7}] \
         ptat [track_y top 7] $ptat_bus_y] {
     rect metal4 [expr {$spine($net) - 0.2}] [expr {$low - 0.2}] [expr {$spine($net) + 0.2}] [expr {$high + 0.2}]
 }
 
-# Ports
+# Label the ports
 foreach {net y} [list vss 4.0 va [track_y top 4] vb [track_y top 5] vref [track_y top 6]] {
     set x $spine($net)
     pin $net metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
