@@ -189,3 +189,15 @@ Resistor interleave left R_ptat off centre
    places coincide. Every centroid then lies within 0.03 units of the
    centre.
 
+
+Bandgap loop through the extracted core (open)
+   With the extracted core inside the regulator, the bandgap loop has
+   69.8 and 69.2 degrees at tt, 65.5 and 66.0 degrees at ss_cold and
+   71.9 degrees at ff_hot, at no load and 10 mA (``signoff run
+   signoff/bandgap_core.toml``). At ff_hot and 10 mA the operating point
+   fails (transient start, timestep too small), as in the open ff_hot entry
+   above, so that point gives no figure. signoff also holds the row
+   core_loop_extracted unmet while the other blocks in the bench have no
+   layout, although the runs simulate the extracted core, so the row stays
+   open. DRC, LVS (171 devices and 7 ports) and extraction (378 fF of
+   wiring) pass in the same run, and the area is 9732 um2.
