@@ -1,15 +1,18 @@
 # PLAVR
 PYTHON ?= python3
 SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/plavr.toml
+CORE_CONFIG := signoff/bandgap_core.toml
+CORE_GDS := build/layout/bandgap_core.gds
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
 
-.PHONY: all table test pytest signoff netlists layout plots clean
+.PHONY: all table test pytest signoff netlists layout layout-rules plots clean
 
 all: table
 
 # Run every bench at the typical corner and print the merged table
-table:
+table: layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench (tt)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -17,15 +20,21 @@ table:
 	@$(PYTHON) scripts/table.py build/signoff/plavr.sim.*/spec/table.md
 
 # Everything that CI runs
-test: pytest signoff
+test: pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+# Measure the substrate-tie reach and the wide-line spaces on the drawn core
+layout-rules: layout
+	$(PYTHON) scripts/check_latchup.py $(CORE_GDS)
+	$(PYTHON) scripts/check_wide_space.py $(CORE_GDS)
 
 # Regenerate the generated netlists
 netlists:
