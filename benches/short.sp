@@ -1,0 +1,32 @@
+PLAVR shorted output, started from zero
+.include cells/plavr.spice
+
+* rail with source impedance and a 10 us edge
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vio 0.5
+
+* default trim code 8, pins through 10 kOhm
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 0 10k
+rtrim3 trim3 vout 10k
+
+* output capacitor and a load that folds back below 0.5 V, as logic does
+cout vout esr 1u
+resr esr 0 0.1
+vmeter vout load 0
+bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
+
+* 10 mOhm short from 500 to 700 us, 100 ns edges
+vshort short 0 pwl(0 0 500u 0 500.1u 1 700u 1 700.1u 0)
+bshort vout 0 i = v(vout) * v(short) / 0.01
+
+xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+
+.control
+tran 50n 1.3m 400u 200n
+
+* every node and supply current for the stress scan
+write short.raw
+.endc
+.end
