@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/plavr.toml
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
 
-.PHONY: all table test pytest signoff netlists plots clean
+.PHONY: all table test pytest signoff netlists plots clean short crossings
 
 all: table
 
@@ -38,3 +38,11 @@ clean:
 # Redraw the datasheet curves from the typical-corner runs of 'make'
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
+
+# Shorted output at ff_hot and at ff, 2.7 V, 85 C, outside CI
+short:
+	$(PYTHON) scripts/short.py
+
+# Shortest bench of each block at the corner crossings, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py

@@ -125,13 +125,38 @@ Lag zero too close to the no-load crossover at ff_hot
 Current-limit loop
    The limit loop sees Rz at ea, so it has high gain at high frequency. A
    3 MOhm and 10 pF filter in front of the limit transconductor gives 57
-   degrees or more with the core off.
+   degrees or more with the core off. A second, unfiltered transconductor
+   (XMfast, 1u/4u with 200 kOhm degeneration) on the same sense node trips
+   about 0.3 V above the filtered one and shares its lift mirror. It stays
+   off in normal operation, so the regulation loop does not see it (loop at
+   tt, ss_cold and ff_hot, ``signoff sim``, schematic: 69.2 and 57.3 degrees
+   worst at tt and ss_cold, unchanged).
+
+Settled short current near the top of the window
+   A run 20 us into a short at ff, 2.7 V, 85 C found about 63 mA, above the
+   20 to 60 mA of the plan. That figure is taken while the 5 kHz filter is
+   still charging. The shorted-output run (``make short``, schematic)
+   averages the last 10 us of a 200 us short and gives 47.8 mA at ff_hot and
+   42.2 mA at ff, 2.7 V, 85 C, from 10 mA and from no load.
 
 Hard short from 10 mA
-   The amplifier pulls ea to ground through Rz within 1 us, before the
-   filtered limit acts, so a hard short from 10 mA peaks at 145 mA for 10 to
-   20 us at ff_hot, with the pass VSG at 2.80 V. This is under 3.0 V with thin
-   margin, and the shorted-output run is still to be made.
+   The amplifier pulls ea to ground within 1 us of the short, before the
+   filtered limit acts, so the pass current peaked at 156 mA for about 8 us
+   at ff_hot with the pass VSG at 2.89 V (short bench, ff_hot, 10 mA,
+   ``signoff sim``, schematic). The unfiltered path now lifts ea as soon as
+   the pass current passes about 75 mA. The same run peaks at 95 mA for
+   less than 0.5 us, holds near 75 mA until the filtered path takes over
+   about 15 us later, and the pass VSG stays below 2.30 V.
+
+Gate-drain voltage of off devices
+   At 3.6 V the trip devices of the current limit, the sense copy and the
+   pass device itself see up to 3.6 V from gate to drain when they are off
+   and vout is low. This cannot be avoided for a PMOS pass device with its
+   gate at vio and its drain shorted, and the kit rates the gate-source
+   voltage at 3.3 V. The shorted-output run therefore checks the
+   gate-source voltage against 3.3 V and every terminal pair against
+   3.6 V. An NMOS cascode with its gate on vio was tried on the trip drains,
+   and was dropped because its gate sees 3.6 V against its bulk.
 
 Divider
 -------
