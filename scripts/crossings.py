@@ -1,7 +1,5 @@
 """Corner crossings run"""
-import resource
 import sys
-import time
 
 from extra_runs import ROOT, locked_rows, project_config, read_table, rst_table, simulate, validate, write_config
 
@@ -23,6 +21,10 @@ SELECTION = {
     "drift": {},
 }
 
+# A static bench that loses its operating point can search for many minutes.
+# The cap turns that into a failed run, so the record is made in bounded time.
+STATIC_MINUTES = 5
+
 
 def crossing_rows():
     """Return the binding rows of the chosen benches, narrowed to the chosen parameters."""
@@ -36,7 +38,7 @@ def crossing_rows():
     return rows
 
 
-def document(results, seconds):
+def document(results):
     blocks = []
     for corner, table in results:
         if table is None:
@@ -58,8 +60,7 @@ The CI corners move process, supply and temperature together. The crossings
 below combine them the other way, as the specification's ranges allow, and
 set the passive and bipolar corners against the MOS corner. Each block runs
 its shortest bench once at each crossing, on the schematic, and is held to
-the specification's rows. You repeat the runs with ``make crossings``, which
-took {seconds:.0f} s of CPU time on two cores for this record.
+the specification's rows. You repeat the runs with ``make crossings``.
 
 +-----------------+-----------+
 | Block           | Bench     |
@@ -86,8 +87,8 @@ operating point as they do in CI at the time of the run.
 
 
 def main():
-    started = time.process_time()
-    benches = [bench for bench in project_config()["bench"] if bench["name"] in SELECTION]
+    benches = [dict(bench, minutes=STATIC_MINUTES) if bench["name"] in ("loop", "bgloop", "drift") else bench
+               for bench in project_config()["bench"] if bench["name"] in SELECTION]
     config = write_config(OUT / "crossings.toml", CORNERS, benches, crossing_rows())
     validate(config)
     print(f"wrote and validated {config.relative_to(ROOT)}")
@@ -109,8 +110,7 @@ def main():
         for row in table or []:
             print(f"  {row['Row']}: {row['Worst']} {row['Unit']} at {row['Where']}, {row['Status']}")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    document(results, time.process_time() - started + children.ru_utime + children.ru_stime)
+    document(results)
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 1 if failed else 0
 

@@ -1,6 +1,5 @@
 """Shorted-output run"""
 import sys
-import time
 from pathlib import Path
 
 from extra_runs import ROOT, locked_corners, read_table, read_values, rst_table, simulate, validate, write_config
@@ -45,7 +44,7 @@ def worst_devices(folder):
     return notes
 
 
-def document(values, table, notes, seconds):
+def document(values, table, notes):
     by_where = {}
     for value in values:
         figure = value["row"]
@@ -71,8 +70,7 @@ The shorted-output run starts the regulator from zero at 10 mA and at no
 load, shorts vout to ground through 10 mOhm from 500 to 700 us, and releases
 it. The runs are at ff_hot (ff, 3.6 V, 85 C, bcs passives) and at ff_hot_low
 (ff, 2.7 V, 85 C, bcs passives), on the schematic. You repeat them with
-``make short``, which took {seconds:.0f} s of CPU time on two cores for this
-record.
+``make short``.
 
 The settled current is the mean VIO current over the last 10 us of the
 short. The recovery time runs from the release until the output stays within
@@ -99,7 +97,6 @@ Worst devices
 
 
 def main():
-    started = time.process_time()
     config = write_config(OUT / "short.toml", corners(),
                           [{"name": "short", "deck": "benches/short.sp", "post": "python3 scripts/short_stress.py"}],
                           [dict(row, at={"iload": LOADS}) for row in ROWS])
@@ -113,16 +110,15 @@ def main():
         table = read_table(run / "spec" / "table.md")
     except (OSError, ValueError) as error:
         print(f"Error: no results ({error})")
+        DOC.write_text(f"Shorted output\n==============\n\nThe last ``make short`` gave no results ({error}).\n")
         return 1
-    seconds = time.process_time() - started
-    import resource
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds += children.ru_utime + children.ru_stime
-    document(values, table, worst_devices(run), seconds)
+    document(values, table, worst_devices(run))
     print(f"wrote {DOC.relative_to(ROOT)}")
+    failed = code != 0
     for row in table:
         print(f"{row['Row']}: {row['Worst']} at {row['Where']}, {row['Status']}")
-    return code
+        failed |= not row["Status"].startswith(("met", "measured"))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
