@@ -38,9 +38,23 @@ def crossing_rows():
     return rows
 
 
+def failures(log):
+    """Return the reason signoff gave for each row that was not met, from its log."""
+    if not log.exists():
+        return [f"no log ({log.name})"]
+    reasons = []
+    for line in log.read_text().splitlines():
+        if line.startswith("row ") and not line.split(", ", 1)[-1].startswith(("met", "measured")):
+            reason = line[4:].split("; see ")[0]
+            if reason not in reasons:
+                reasons.append(reason)
+    return reasons
+
+
 def document(results):
     blocks = []
     for corner, table in results:
+        reasons = "".join(f"- {reason}\n" for reason in failures(OUT / f"{corner['name']}.log"))
         if table is None:
             blocks.append(f"{corner['name']}\n{'-' * len(corner['name'])}\n\nThe run gave no table, so every row "
                           "of this crossing counts as failed.\n")
@@ -49,6 +63,8 @@ def document(results):
                 for row in table]
         blocks.append(f"{corner['name']}\n{'-' * len(corner['name'])}\n\n"
                       f"{rst_table(['Row', 'Limit', 'Worst', 'Where', 'Status'], rows)}\n")
+        if reasons:
+            blocks.append(f"The rows not met at {corner['name']}, with the reason that the run gave:\n\n{reasons}")
     corners = [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
                 corner["res"], corner["cap"], corner["hbt"]] for corner in CORNERS]
     benches = [[bench, ", ".join(f"{key} = {values}" for key, values in params.items()) or "as in CI"]

@@ -64,3 +64,13 @@ def test_crossing_rows_narrowed():
     assert "startup_cold_mismatch" not in rows
     assert "regulation" not in rows
     assert not any(row["figure"].startswith("psrr.") for row in rows.values())
+
+
+def test_crossing_failures():
+    reasons = crossings.failures(CASES / "crossing_run.log")
+    assert reasons == ["phase_margin, not measured: 2 of 2 runs gave no value: at c1 esr=0.01 iload=0, op failed",
+                       "startup_settle, missed on the schematic: 230 us (at most 200) at c1 iload=0 tramp=1e-05"]
+
+
+def test_crossing_failures_without_log(tmp_path):
+    assert crossings.failures(tmp_path / "none.log") == ["no log (none.log)"]
