@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/bandgap_core.toml
 CORE_GDS := build/layout/bandgap_core.gds
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
 
-.PHONY: all table test pytest signoff netlists layout layout-rules plots clean
+.PHONY: all table test pytest signoff netlists layout layout-rules plots clean short crossings
 
 all: table
 
@@ -61,3 +61,11 @@ clean:
 # Redraw the datasheet curves from the typical-corner runs of 'make'
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
+
+# Shorted output at ff_hot and at ff, 2.7 V, 85 C, outside CI
+short: layout
+	$(PYTHON) scripts/short.py
+
+# Shortest bench of each block at the corner crossings, outside CI
+crossings: layout
+	$(PYTHON) scripts/crossings.py
