@@ -17,14 +17,13 @@ rload vout 0 1.2g
 
 xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
 
-* start the solver in the running state
-.param running_load=0
-* the sweeps start at 27 C, where the typical state is the closer start
-.param running_corner=0
-.include benches/running.nodeset
-
 .control
-* sweep up and down from room temperature, where the solver starts running
+set num_threads=1
+* Start each sweep from a 3 ms start-up transient from zero at 27 C, with the
+* supplies at their DC values, and follow the running state from there.
+optran 0 0 0 10u 3m 0
+
+* sweep up and down from room temperature
 dc temp 27 85 5.8
 reset
 dc temp 27 -40 -6.7

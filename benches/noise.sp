@@ -18,13 +18,14 @@ rload vout 0 {1.2 / max(iload, 1n)}
 
 xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
 
-* start the solver in the running state
-.param running_load={iload}
-.param running_corner={vdd < 3.0 ? 1 : vdd > 3.45 ? 2 : 0}
-.include benches/running.nodeset
-
 .control
-* stop at once when the operating point misses the running state
+set num_threads=1
+* Take every operating point from a 3 ms start-up transient from zero with
+* the supplies at their DC values, because Newton from zero finds the core's
+* zero-current state. Each later analysis repeats the same transient.
+optran 0 0 0 10u 3m 0
+
+* stop at once when the start misses the running state
 let vref_v = 0
 op
 let vref_v = v(xdut.xloops.vref)

@@ -38,6 +38,12 @@ xmpid pinj pinj vio vio sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmpi tail pinj vio vio sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2x into the amplifier tail
 xmbi buf k vss vss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; 5x from the buffer mirror
 
+* Hold every start-up node at its off rail after the release. Without these
+* the nodes carry no current once the core runs, and the running state (and
+* the DC rejection through xmpi) depends on how the start-up ended.
+xmlj pinj pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 75 nA, a twentieth of the injection
+xmlv vpre nb vss vss sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 60 nA, a twentieth of the crude reference
+
 * hold timer
 xmph h pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:8 charge current
 xmhd h k vss vss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; resets the timer whenever the kick returns
@@ -53,6 +59,8 @@ xmln ls nb vss vss sg13_hv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u ;
 xmc1 c1 c1 vio vio sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=30.9u pd=20.8u ; replica of the pass device VSG
 xmc2 c2 c2 c1 c1 sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; replica of the follower VSG
 xmcs lag released c2 c2 sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opens after the release, so the clamp never loads the amplifier
+xmlc1 c1 pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 75 nA, holds the open clamp at vio
+xmlc2 c2 pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * released, near vio once preset falls
 xmpq released pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,5 +72,7 @@ xmp1 preset preset p1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 xmp2 p1 p1 p2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp3 p2 p2 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmr preset h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr1 p1 h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties the clamp with the release
+xmr2 p2 h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from model.trim import DEFAULT_CODE, TARGET_V, TrimError, is_settled, search_code, window_drift  # noqa: E402
 
 TOP_LEVEL = Path("cells") / "plavr.spice"
-RUNNING_STATE = (Path("benches") / "running.nodeset").resolve()
 
 # Trim conditions
 TRIM_TEMP = 27
@@ -35,6 +34,10 @@ SWEEP_LOADS = (0.0, 10e-3)
 # Temperature steps from 27 C to each end, small enough for the solver to follow
 TEMP_STEPS = 10
 
+# Start-up transient that gives each sweep its first operating point
+START_STEP = 10e-6
+START_TIME = 3e-3
+
 # The bandgap current is judged by this probe and threshold alone
 BANDGAP_PROBE = "v(xdut.xloops.vref)"
 BANDGAP_MIN = 0.6
@@ -43,7 +46,8 @@ LOG_ERRORS = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|unable to find definition|could not find|"
     r"is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|"
-    r"gmin stepping failed and source stepping failed|nodeset on non-existent node",
+    r"gmin stepping failed and source stepping failed|nodeset on non-existent node|"
+    r"transient op failed|operating point could not be simulated",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -181,7 +185,7 @@ def bench_lines(header, netlist, top_level, code, supply_line):
         f".include {header}",
         f".include {netlist}",
         f".include {top_level}",
-        f".param vdd={TRIM_VIO} running_load={TRIM_LOAD} running_corner=0",
+        f".param vdd={TRIM_VIO} iload={TRIM_LOAD}",
         "",
         "* supply through 1 Ohm",
         supply_line,
@@ -190,7 +194,7 @@ def bench_lines(header, netlist, top_level, code, supply_line):
         "* output capacitor and load, which folds back below 0.5 V",
         "cout vout esr 1u",
         "resr esr 0 0.1",
-        "vloadset loadset 0 dc {running_load}",
+        "vloadset loadset 0 dc {iload}",
         "bload vout 0 i = v(loadset) * min(max(v(vout), 0), 0.5) / 0.5",
         "",
         "* trim pins at code-bit x vout, through 10 kOhm",
@@ -224,18 +228,20 @@ def operating_deck(header, netlist, top_level, code):
     lines = [f"* Regulation operating points, code {code}"]
     lines += bench_lines(header, netlist, top_level, code, "vsupply supply 0 dc {vdd}")
     lines += [
-        "* start the solver in the running state for each rail and load",
-        f".include {RUNNING_STATE}",
-        "",
         ".control",
         "set num_threads=1",
+        "",
+        "* Each sweep takes its first point from a start-up transient from zero at",
+        "* 27 C with the supplies at their DC values, then follows that state.",
+        f"optran 0 0 0 {START_STEP:g} {START_TIME:g} 0",
+        "",
         f"foreach rail {' '.join(str(vio) for vio in SWEEP_VIOS)}",
         f"  foreach current {' '.join(f'{load:g}' for load in SWEEP_LOADS)}",
         "    alterparam vdd = $rail",
-        "    alterparam running_load = $current",
+        "    alterparam iload = $current",
     ]
 
-    # Sweep away from room temperature, where the solver starts from the nodesets
+    # Sweep away from room temperature, where each sweep starts
     for temp in SWEEP_TEMPS:
         if temp == TRIM_TEMP:
             continue

@@ -151,6 +151,8 @@ def test_garbled_error_input_fails(bad):
     "Warning : Nodeset on non-existent node - bogus, ignored",
     "    Simulation interrupted due to error!",
     "Unable to find definition of model xdut.xr1:rmod_rhigh",
+    "Error: Transient op failed, timestep too small",
+    "Error: The operating point could not be simulated successfully.",
 ])
 def test_log_errors_fail(line):
     with pytest.raises(RegulationError):
@@ -176,9 +178,11 @@ def test_transient_deck_starts_from_zero():
         "etrim0 drive0 0 vout 0 1", "etrim1 drive1 0 vout 0 1", "etrim2 drive2 0 vout 0 1", "etrim3 drive3 0 vout 0 0"]
 
 
-def test_operating_deck_starts_from_running_state():
+def test_operating_deck_starts_from_own_transient():
     deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8)
-    assert f".include {regulation.RUNNING_STATE}" in deck
+    assert "optran 0 0 0 1e-05 0.003 0" in deck.splitlines()
+    assert ".nodeset" not in deck and "nodeset" not in deck
+    assert "alterparam iload = $current" in deck
     assert "alterparam vdd = $rail" in deck
     assert "dc temp 27 85 5.8" in deck and "dc temp 27 -40 -6.7" in deck
     assert "etrim3 drive3 0 vout 0 1" in deck
