@@ -21,7 +21,7 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
 set num_threads=1
 * Start each sweep from a 3 ms start-up transient from zero at 27 C, with the
 * supplies at their DC values, and follow the running state from there.
-optran 0 0 0 10u 3m 0
+optran 0 0 0 1u 3m 0
 
 * sweep up and down from room temperature
 dc temp 27 85 5.8

@@ -29,8 +29,10 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 plavr_loop
 set num_threads=1
 * Take every operating point from a 3 ms start-up transient from zero with
 * the supplies at their DC values, because Newton from zero finds the core's
-* zero-current state. Each later analysis repeats the same transient.
-optran 0 0 0 10u 3m 0
+* zero-current state. Each later analysis repeats the same transient. Keep
+* the 1 us step: at 5 and 10 us, or with a supply ramp, the npn13G2
+* self-heating limiter gets NaN in some runs.
+optran 0 0 0 1u 3m 0
 
 save v(xdut.buffer_in) i(v.xdut.vprobe) v(xdut.xloops.vref)
 * stop at once when the start misses the running state

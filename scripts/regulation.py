@@ -35,7 +35,7 @@ SWEEP_LOADS = (0.0, 10e-3)
 TEMP_STEPS = 10
 
 # Start-up transient that gives each sweep its first operating point
-START_STEP = 10e-6
+START_STEP = 1e-6
 START_TIME = 3e-3
 
 # The bandgap current is judged by this probe and threshold alone

@@ -180,7 +180,7 @@ def test_transient_deck_starts_from_zero():
 
 def test_operating_deck_starts_from_own_transient():
     deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8)
-    assert "optran 0 0 0 1e-05 0.003 0" in deck.splitlines()
+    assert "optran 0 0 0 1e-06 0.003 0" in deck.splitlines()
     assert ".nodeset" not in deck and "nodeset" not in deck
     assert "alterparam iload = $current" in deck
     assert "alterparam vdd = $rail" in deck
