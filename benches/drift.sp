@@ -25,7 +25,9 @@ optran 0 0 0 1u 3m 0
 
 * sweep up and down from room temperature
 dc temp 27 85 5.8
+* reset drops the optran setting, so give it again
 reset
+optran 0 0 0 1u 3m 0
 dc temp 27 -40 -6.7
 let vref_hot = dc1.v(xdut.xloops.vref)
 let vout_hot = dc1.v(vout)

@@ -68,6 +68,22 @@ Lag clamp loaded the amplifier after the release
    regulation at ff_hot was 19 mV. A PMOS switch, opened by the released
    signal, now disconnects the clamp, and the same run gives 6.6 mV.
 
+Start-up nodes floated after the release
+   Once the core ran, pinj, vpre, c1, c2, p1 and p2 carried no current, so
+   their level was whatever the start-up left. A 3 ms transient operating
+   point with 100 ns steps at ss_cold and 10 mA left pinj at 2.257 V, vpre
+   at 0.311 V, c1 and c2 at 2.442 and 2.182 V and p1 and p2 at 0.686 and
+   0.300 V (vio 2.695 V). pinj biases xmpi, which feeds the amplifier tail
+   from vio, so the DC rejection depended on the history. Each node now has
+   a holder. Long PMOS from the reference mirror (about 75 nA) hold pinj, c1
+   and c2 at vio, a long NMOS from nb (about 60 nA) holds vpre at ground,
+   and two NMOS gated by the hold timer empty the preset clamp. They take a
+   twentieth of the start-up currents while it acts, and carry no current
+   once their node sits at its rail. The same run now gives pinj, c1 and c2
+   at vio, vpre at 8 nV and p1 and p2 at 0 V. The start-up draws 1.15 uA
+   from vio after the release at ss_cold and 2.2 uA at tt, most of it the
+   reference string, the nb bias and the standing follower bias.
+
 Ideal load current pulled vout below ground
    An ideal 10 mA sink on vout drove the output to -0.9 V before the pass
    device turned on, and the core's mirror then sank the amplifier's bias.
@@ -80,23 +96,62 @@ Solver
 Operating points fell into a transient start at load and temperature
    With only the main nets as nodesets, the operating point at 1 mA and
    10 mA failed and fell back to a transient operating point that took
-   minutes and then missed the running state. The benches now start the
-   solver from the running state of a settled start-up, with the pass gate
-   and lag node set for the load, and every temperature sweep starts at
-   27 C, where that start converges, and runs up or down from there.
+   minutes and then missed the running state. A table of running-state
+   nodesets for each corner replaced them for a while. It is gone now,
+   because it did not converge at ff_hot and was typed without a generator.
 
-No operating point at ff_hot (open)
-   The AC benches at ff, 3.6 V and 85 C stop without a running state: the
-   npn13G2 self-heating limiter gets NaN in the first Newton solve, and gmin
-   stepping, source stepping and the transient operating point all fail
-   after it. Diagnostic copies of the psrr deck (operating point only, run
-   by hand with ngspice, not through signoff) gave: ff at 60 C converged to
-   the running state (VREF 0.802 V, VOUT 1.202 V); ff at 27 C and tt at
-   85 C, both at 3.6 V, failed in the same way; with self-heating off in
-   every npn13G2 the NaN went away, but the operating point still missed
-   the running state (VREF 0.781 V, VOUT 1.037 V). So the NaN is not the
-   whole cause, and the running-state nodesets for 3.6 V are not yet a
-   start that converges. The four rows stay open without an ff_hot figure.
+No operating point at ff_hot
+   From the nodeset table, Newton at ff, 3.6 V and 85 C hit NaN in the
+   npn13G2 self-heating limiter on its first solve, and gmin stepping,
+   source stepping and the transient operating point all failed after it.
+   Every static bench now takes its operating point from ngspice's
+   transient operating point, ``optran 0 0 0 1u 3m 0``: a 3 ms start-up from
+   zero with the supplies at their DC values and no Newton from a guessed
+   start. With the start-up nodes defined (see Start-up) this reaches the
+   running state at tt, ss_cold and ff_hot. The psrr bench at ff_hot gives
+   66.6 dB at DC and 50.5 dB at 100 kHz (``signoff sim signoff/plavr.toml
+   psrr --corner ff_hot``, schematic), and the loop bench 73.9 degrees worst,
+   at no load (``signoff sim signoff/plavr.toml loop --corner ff_hot``).
+
+Transient operating point, step and length
+   The node voltages that the transient reaches no longer depend on its
+   step. At ss_cold and 10 mA every node of the 100 ns and the 1 us runs
+   agrees within 4 uV. The DC rejection read from them does depend on the
+   step, because ngspice linearizes the circuit at the last accepted time
+   point. Copies of the psrr deck at ss_cold, 10 mA and 10 mOhm, run by hand
+   with ngspice, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Start
+        - psrr_dc
+      * - 100 ns steps, 3 ms
+        - 54.1 dB
+      * - 200 ns steps, 3 ms
+        - 57.3 dB
+      * - 1 us steps, 3 ms
+        - 58.15 dB
+      * - 1 us steps, 6 ms
+        - 58.20 dB
+      * - 10 us steps, 1 ms
+        - 57.3 dB (VOUT 1.1997 V, not settled)
+      * - 10 us steps, 3 ms
+        - 58.40 dB
+      * - 10 us steps, 6 ms
+        - 58.45 dB
+      * - Newton from nodesets on every net, copied from the 1 us run
+        - 58.48 dB
+
+   The Newton figure is the settled one, and the old nodeset table gave
+   the same 58.5 dB. The phase margin does not move: 57.31 degrees at
+   ss_cold, 10 mA and 10 mOhm with 1 us or 10 us steps and 3 or 6 ms. Steps
+   of 5 or 10 us, or a 50 us supply ramp in the transient, made the npn13G2
+   self-heating limiter get NaN in some runs (one of twelve loop runs at
+   ss_cold, six of twelve at tt with the ramp), so the benches keep 1 us
+   steps for 3 ms, which ran every corner and sample. The DC rejection is
+   then up to 0.3 dB below the settled figure. Each AC, noise and DC sweep
+   command repeats the transient from zero, and gives the same state.
 
 Regulation loop
 ---------------

@@ -47,7 +47,8 @@ LOG_ERRORS = re.compile(
     r"timestep too small|no such command|unable to find definition|could not find|"
     r"is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|"
     r"gmin stepping failed and source stepping failed|nodeset on non-existent node|"
-    r"transient op failed|operating point could not be simulated",
+    r"transient op failed|operating point could not be simulated|"
+    r"starting (dynamic |true )?gmin stepping|starting source stepping",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -231,22 +232,22 @@ def operating_deck(header, netlist, top_level, code):
         ".control",
         "set num_threads=1",
         "",
-        "* Each sweep takes its first point from a start-up transient from zero at",
-        "* 27 C with the supplies at their DC values, then follows that state.",
-        f"optran 0 0 0 {START_STEP:g} {START_TIME:g} 0",
-        "",
         f"foreach rail {' '.join(str(vio) for vio in SWEEP_VIOS)}",
         f"  foreach current {' '.join(f'{load:g}' for load in SWEEP_LOADS)}",
         "    alterparam vdd = $rail",
         "    alterparam iload = $current",
     ]
 
-    # Sweep away from room temperature, where each sweep starts
+    # Sweep away from room temperature. Each sweep takes its first point from a
+    # start-up transient from zero at 27 C with the supplies at their DC
+    # values, then follows that state.
     for temp in SWEEP_TEMPS:
         if temp == TRIM_TEMP:
             continue
+        # reset drops the optran setting, so it is given again after each
         lines += [
             "    reset",
+            f"    optran 0 0 0 {START_STEP:g} {START_TIME:g} 0",
             f"    dc temp {TRIM_TEMP} {temp} {(temp - TRIM_TEMP) / TEMP_STEPS:g}",
             "    let output = v(vout)",
             f"    let bandgap = {BANDGAP_PROBE}",

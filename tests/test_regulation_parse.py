@@ -153,6 +153,8 @@ def test_garbled_error_input_fails(bad):
     "Unable to find definition of model xdut.xr1:rmod_rhigh",
     "Error: Transient op failed, timestep too small",
     "Error: The operating point could not be simulated successfully.",
+    "Note: Starting dynamic gmin stepping",
+    "Note: Starting source stepping",
 ])
 def test_log_errors_fail(line):
     with pytest.raises(RegulationError):
@@ -180,7 +182,9 @@ def test_transient_deck_starts_from_zero():
 
 def test_operating_deck_starts_from_own_transient():
     deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8)
-    assert "optran 0 0 0 1e-06 0.003 0" in deck.splitlines()
+    lines = deck.splitlines()
+    # every sweep follows a reset, which drops the optran setting
+    assert lines.count("    reset") == lines.count("    optran 0 0 0 1e-06 0.003 0") == 2
     assert ".nodeset" not in deck and "nodeset" not in deck
     assert "alterparam iload = $current" in deck
     assert "alterparam vdd = $rail" in deck
