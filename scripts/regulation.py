@@ -47,10 +47,12 @@ LOG_ERRORS = re.compile(
     r"timestep too small|no such command|unable to find definition|could not find|"
     r"is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|"
     r"gmin stepping failed and source stepping failed|nodeset on non-existent node|"
-    r"transient op failed|operating point could not be simulated|"
-    r"starting (dynamic |true )?gmin stepping|starting source stepping",
+    r"transient op failed|operating point could not be simulated",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# An operating-point sweep must start from its transient, never from Newton
+OTHER_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.IGNORECASE)
 
 
 class RegulationError(RuntimeError):
@@ -87,8 +89,8 @@ def parse_number(text, what):
     return value
 
 
-def check_log(text, what):
-    match = LOG_ERRORS.search(text)
+def check_log(text, what, errors=LOG_ERRORS):
+    match = errors.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())].strip()
         raise RegulationError(f"{what} failed: {line}")
@@ -320,7 +322,9 @@ class TrimBench:
         deck_path = self.folder / f"operating_code{code:02d}.sp"
         deck_path.write_text(operating_deck(self.header, self.netlist, self.top_level, code))
         print(f"regulation: operating points at code {code}", flush=True)
-        points = parse_points(run_ngspice(deck_path, f"operating points at code {code}"))
+        text = run_ngspice(deck_path, f"operating points at code {code}")
+        check_log(text, f"operating points at code {code}", OTHER_START)
+        points = parse_points(text)
         check_bandgap(points)
         for (temp, vio, load), (vout, bandgap) in sorted(points.items()):
             print(f"regulation: code {code:2d} {temp:4g} C {vio:.1f} V {load * 1e3:4g} mA  vout {vout:.5f} V")

@@ -153,12 +153,18 @@ def test_garbled_error_input_fails(bad):
     "Unable to find definition of model xdut.xr1:rmod_rhigh",
     "Error: Transient op failed, timestep too small",
     "Error: The operating point could not be simulated successfully.",
-    "Note: Starting dynamic gmin stepping",
-    "Note: Starting source stepping",
 ])
 def test_log_errors_fail(line):
     with pytest.raises(RegulationError):
         regulation.check_log(f"Circuit: x\n{line}\nNote: done\n", "run")
+
+
+@pytest.mark.parametrize("line", ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping"])
+def test_operating_points_from_newton_fail(line):
+    text = f"Circuit: x\n{line}\npoint 27 3.3 0 1.2 0.6\n"
+    regulation.check_log(text, "transient")
+    with pytest.raises(RegulationError):
+        regulation.check_log(text, "operating points", regulation.OTHER_START)
 
 
 def test_clean_log_passes():
