@@ -21,14 +21,17 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
 
 .control
 save v(vout) i(vsupply) i(vmeter) v(xdut.xloops.vref)
-tran 50n 1m 0 200n
 
-* average over the last 50 us, after the lag capacitor has settled
-meas tran vout_v avg v(vout) from=950u to=1m
-meas tran isupply avg i(vsupply) from=950u to=1m
-meas tran iout avg i(vmeter) from=950u to=1m
-meas tran vref_v avg v(xdut.xloops.vref) from=950u to=1m
-meas tran vout_peak_v max v(vout) from=0 to=1m
+* Run for 3 ms, because the lag network (3.5 MOhm, 100 pF) leaves a tail of
+* about 1 mV that lasts past 1 ms after the start-up.
+tran 50n 3m 0 500n
+
+* average over the last 50 us
+meas tran vout_v avg v(vout) from=2.95m to=3m
+meas tran isupply avg i(vsupply) from=2.95m to=3m
+meas tran iout avg i(vmeter) from=2.95m to=3m
+meas tran vref_v avg v(xdut.xloops.vref) from=2.95m to=3m
+meas tran vout_peak_v max v(vout) from=0 to=3m
 let iq_ua = (-isupply - iout) * 1e6
 print iq_ua
 

@@ -153,6 +153,20 @@ Transient operating point, step and length
    then up to 0.3 dB below the settled figure. Each AC, noise and DC sweep
    command repeats the transient from zero, and gives the same state.
 
+Self-heating limiter NaN in the transient start (open)
+   The transient operating point still fails now and then with "The
+   temperature limiting function received NaN" on a core npn13G2
+   (q.xdut.xloops.xcore.xq1_1), which the run names as the trouble
+   instance. It depends on numerical detail, not on the circuit state: with
+   10 us steps one loop run in twelve failed at ss_cold (esr 0.1 Ohm,
+   0.1 mA), with a 50 us supply ramp six in twelve failed at tt, and with
+   1 us steps all twelve loop runs at ss_cold passed, but one sweep of
+   regulation sample 5 at 27 C failed (``signoff sim signoff/plavr.toml
+   regulation --corner tt --samples 8``). A run that fails gives no figure,
+   so the row fails rather than passing on a wrong state. A fix at the
+   cause (the core's self-heating network, or a small current path in the
+   core at zero bias) is still to be made in the bandgap core.
+
 Regulation loop
 ---------------
 
@@ -171,6 +185,13 @@ Fold device on the rail
    A short (L = 2 um) NMOS fold device dropped DC rejection to 46 to 49 dB,
    because its drain follows vio through the PMOS diode. A narrow L = 8 um
    device restores 58 to 77 dB.
+
+Slow tail after start-up
+   The lag network (3.5 MOhm, 100 pF) leaves a tail of about 1 mV that
+   lasts beyond 1 ms after start-up, so VOUT at tt and 10 mA read 1.1985 V
+   at 1 ms and 1.1997 V at 3 ms. The function bench now runs for 3 ms and
+   averages the last 50 us. The network was left as it is, because the lag
+   zero sets the phase margin at no load.
 
 Lag zero too close to the no-load crossover at ff_hot
    With Rz = 2.5 MOhm the no-load margin at ff_hot was 50 degrees, because
