@@ -165,7 +165,17 @@ Self-heating limiter NaN in the transient start (open)
    regulation --corner tt --samples 8``). A run that fails gives no figure,
    so the row fails rather than passing on a wrong state. A fix at the
    cause (the core's self-heating network, or a small current path in the
-   core at zero bias) is still to be made in the bandgap core.
+   core at zero bias) is still to be made in the bandgap core. With 1 us
+   steps the regulation sweep at 27 C, 2.7 V and no load failed this way in
+   samples 1, 2 and 3, so the regulation row gives no figure at present.
+
+Regulation sample 2 at -40 C
+   Sample 2 lost its running state (vref 0.09 V) only when the DC walk
+   started from the nodeset table. Started from zero by a transient (rail
+   to 2.7 V in 10 us, no load, code 8, -40 C, mismatch sample 2, a deck run
+   by hand with the bench's header) it holds the running state: at 3 ms
+   VOUT is 1.19995 V and vref 0.7998 V, and vref stays at 0.7998 V from 1 to
+   3 ms.
 
 Regulation loop
 ---------------
