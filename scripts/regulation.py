@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 from model.trim import DEFAULT_CODE, TARGET_V, TrimError, is_settled, search_code, window_drift  # noqa: E402
 
 TOP_LEVEL = Path("cells") / "plavr.spice"
-RUNNING_STATE = (Path("benches") / "running.nodeset").resolve()
 
 # Trim conditions
 TRIM_TEMP = 27
@@ -35,6 +34,10 @@ SWEEP_LOADS = (0.0, 10e-3)
 # Temperature steps from 27 C to each end, small enough for the solver to follow
 TEMP_STEPS = 10
 
+# Start-up transient that gives each sweep its first operating point
+START_STEP = 1e-6
+START_TIME = 3e-3
+
 # The bandgap current is judged by this probe and threshold alone
 BANDGAP_PROBE = "v(xdut.xloops.vref)"
 BANDGAP_MIN = 0.6
@@ -43,9 +46,13 @@ LOG_ERRORS = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|unable to find definition|could not find|"
     r"is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters|"
-    r"gmin stepping failed and source stepping failed|nodeset on non-existent node",
+    r"gmin stepping failed and source stepping failed|nodeset on non-existent node|"
+    r"transient op failed|operating point could not be simulated",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# An operating-point sweep must start from its transient, never from Newton
+OTHER_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.IGNORECASE)
 
 
 class RegulationError(RuntimeError):
@@ -82,8 +89,8 @@ def parse_number(text, what):
     return value
 
 
-def check_log(text, what):
-    match = LOG_ERRORS.search(text)
+def check_log(text, what, errors=LOG_ERRORS):
+    match = errors.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())].strip()
         raise RegulationError(f"{what} failed: {line}")
@@ -181,7 +188,7 @@ def bench_lines(header, netlist, top_level, code, supply_line):
         f".include {header}",
         f".include {netlist}",
         f".include {top_level}",
-        f".param vdd={TRIM_VIO} running_load={TRIM_LOAD} running_corner=0",
+        f".param vdd={TRIM_VIO} iload={TRIM_LOAD}",
         "",
         "* supply through 1 Ohm",
         supply_line,
@@ -190,7 +197,7 @@ def bench_lines(header, netlist, top_level, code, supply_line):
         "* output capacitor and load, which folds back below 0.5 V",
         "cout vout esr 1u",
         "resr esr 0 0.1",
-        "vloadset loadset 0 dc {running_load}",
+        "vloadset loadset 0 dc {iload}",
         "bload vout 0 i = v(loadset) * min(max(v(vout), 0), 0.5) / 0.5",
         "",
         "* trim pins at code-bit x vout, through 10 kOhm",
@@ -224,23 +231,25 @@ def operating_deck(header, netlist, top_level, code):
     lines = [f"* Regulation operating points, code {code}"]
     lines += bench_lines(header, netlist, top_level, code, "vsupply supply 0 dc {vdd}")
     lines += [
-        "* start the solver in the running state for each rail and load",
-        f".include {RUNNING_STATE}",
-        "",
         ".control",
         "set num_threads=1",
+        "",
         f"foreach rail {' '.join(str(vio) for vio in SWEEP_VIOS)}",
         f"  foreach current {' '.join(f'{load:g}' for load in SWEEP_LOADS)}",
         "    alterparam vdd = $rail",
-        "    alterparam running_load = $current",
+        "    alterparam iload = $current",
     ]
 
-    # Sweep away from room temperature, where the solver starts from the nodesets
+    # Sweep away from room temperature. Each sweep takes its first point from a
+    # start-up transient from zero at 27 C with the supplies at their DC
+    # values, then follows that state.
     for temp in SWEEP_TEMPS:
         if temp == TRIM_TEMP:
             continue
+        # reset drops the optran setting, so it is given again after each
         lines += [
             "    reset",
+            f"    optran 0 0 0 {START_STEP:g} {START_TIME:g} 0",
             f"    dc temp {TRIM_TEMP} {temp} {(temp - TRIM_TEMP) / TEMP_STEPS:g}",
             "    let output = v(vout)",
             f"    let bandgap = {BANDGAP_PROBE}",
@@ -313,7 +322,9 @@ class TrimBench:
         deck_path = self.folder / f"operating_code{code:02d}.sp"
         deck_path.write_text(operating_deck(self.header, self.netlist, self.top_level, code))
         print(f"regulation: operating points at code {code}", flush=True)
-        points = parse_points(run_ngspice(deck_path, f"operating points at code {code}"))
+        text = run_ngspice(deck_path, f"operating points at code {code}")
+        check_log(text, f"operating points at code {code}", OTHER_START)
+        points = parse_points(text)
         check_bandgap(points)
         for (temp, vio, load), (vout, bandgap) in sorted(points.items()):
             print(f"regulation: code {code:2d} {temp:4g} C {vio:.1f} V {load * 1e3:4g} mA  vout {vout:.5f} V")

@@ -151,10 +151,20 @@ def test_garbled_error_input_fails(bad):
     "Warning : Nodeset on non-existent node - bogus, ignored",
     "    Simulation interrupted due to error!",
     "Unable to find definition of model xdut.xr1:rmod_rhigh",
+    "Error: Transient op failed, timestep too small",
+    "Error: The operating point could not be simulated successfully.",
 ])
 def test_log_errors_fail(line):
     with pytest.raises(RegulationError):
         regulation.check_log(f"Circuit: x\n{line}\nNote: done\n", "run")
+
+
+@pytest.mark.parametrize("line", ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping"])
+def test_operating_points_from_newton_fail(line):
+    text = f"Circuit: x\n{line}\npoint 27 3.3 0 1.2 0.6\n"
+    regulation.check_log(text, "transient")
+    with pytest.raises(RegulationError):
+        regulation.check_log(text, "operating points", regulation.OTHER_START)
 
 
 def test_clean_log_passes():
@@ -176,9 +186,13 @@ def test_transient_deck_starts_from_zero():
         "etrim0 drive0 0 vout 0 1", "etrim1 drive1 0 vout 0 1", "etrim2 drive2 0 vout 0 1", "etrim3 drive3 0 vout 0 0"]
 
 
-def test_operating_deck_starts_from_running_state():
+def test_operating_deck_starts_from_own_transient():
     deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8)
-    assert f".include {regulation.RUNNING_STATE}" in deck
+    lines = deck.splitlines()
+    # every sweep follows a reset, which drops the optran setting
+    assert lines.count("    reset") == lines.count("    optran 0 0 0 1e-06 0.003 0") == 2
+    assert ".nodeset" not in deck and "nodeset" not in deck
+    assert "alterparam iload = $current" in deck
     assert "alterparam vdd = $rail" in deck
     assert "dc temp 27 85 5.8" in deck and "dc temp 27 -40 -6.7" in deck
     assert "etrim3 drive3 0 vout 0 1" in deck
