@@ -32,7 +32,7 @@ set num_threads=1
 * zero-current state. Each later analysis repeats the same transient. Keep
 * the 1 us step: at 5 and 10 us, or with a supply ramp, the npn13G2
 * self-heating limiter gets NaN in some runs.
-optran 0 0 0 1u 3m 0
+optran 0 0 0 1.1u 3m 0
 
 save v(xdut.buffer_in) i(v.xdut.vprobe) v(xdut.xloops.vref)
 * stop at once when the start misses the running state

@@ -130,13 +130,14 @@ No operating point at ff_hot
    npn13G2 self-heating limiter on its first solve, and gmin stepping,
    source stepping and the transient operating point all failed after it.
    Every static bench now takes its operating point from ngspice's
-   transient operating point, ``optran 0 0 0 1u 3m 0``: a 3 ms start-up from
+   transient operating point, ``optran 0 0 0 1.1u 3m 0``: a 3 ms start-up from
    zero with the supplies at their DC values and no Newton from a guessed
    start. With the start-up nodes defined (see Start-up) this reaches the
    running state at tt, ss_cold and ff_hot. The psrr bench at ff_hot gives
-   66.6 dB at DC and 50.5 dB at 100 kHz (``signoff sim signoff/plavr.toml
-   psrr --corner ff_hot``, schematic), and the loop bench 73.9 degrees worst,
-   at no load (``signoff sim signoff/plavr.toml loop --corner ff_hot``).
+   66.8 dB at DC and 50.5 dB at 100 kHz (``signoff sim signoff/plavr.toml
+   psrr --corner ff_hot``, extracted core), and the loop bench 73.8 degrees
+   worst, at no load (``signoff sim signoff/plavr.toml loop --corner
+   ff_hot``).
 
 Transient operating point, step and length
    The node voltages that the transient reaches no longer depend on its
@@ -173,26 +174,39 @@ Transient operating point, step and length
    ss_cold, 10 mA and 10 mOhm with 1 us or 10 us steps and 3 or 6 ms. Steps
    of 5 or 10 us, or a 50 us supply ramp in the transient, made the npn13G2
    self-heating limiter get NaN in some runs (one of twelve loop runs at
-   ss_cold, six of twelve at tt with the ramp), so the benches keep 1 us
-   steps for 3 ms, which ran every corner and sample. The DC rejection is
-   then up to 0.3 dB below the settled figure. Each AC, noise and DC sweep
-   command repeats the transient from zero, and gives the same state.
+   ss_cold, six of twelve at tt with the ramp), so the benches use steps
+   near 1 us for 3 ms (see the next entry for the exact step). Each AC,
+   noise and operating-point command repeats the transient from zero. The
+   DC rejection also moves with the step at the other corners, by more than
+   at ss_cold: ``signoff sim`` of psrr at 10 mOhm gave 70.6 and 71.3 dB at
+   tt and 67.1 and 77.3 dB at ff_hot with 1.1 and 1 us steps, and 57.9 and
+   58.1 dB at ss_cold, where the limit is closest. Every one of these holds
+   the 50 dB limit, but the DC figure is known only to within this spread
+   until a Newton polish from the transient's state is possible.
 
-Self-heating limiter NaN in the transient start (open)
-   The transient operating point still fails now and then with "The
-   temperature limiting function received NaN" on a core npn13G2
-   (q.xdut.xloops.xcore.xq1_1), which the run names as the trouble
-   instance. It depends on numerical detail, not on the circuit state: with
-   10 us steps one loop run in twelve failed at ss_cold (esr 0.1 Ohm,
-   0.1 mA), with a 50 us supply ramp six in twelve failed at tt, and with
-   1 us steps all twelve loop runs at ss_cold passed, but one sweep of
-   regulation sample 5 at 27 C failed (``signoff sim signoff/plavr.toml
-   regulation --corner tt --samples 8``). A run that fails gives no figure,
-   so the row fails rather than passing on a wrong state. A fix at the
-   cause (the core's self-heating network, or a small current path in the
-   core at zero bias) is still to be made in the bandgap core. With 1 us
-   steps the regulation sweep at 27 C, 2.7 V and no load failed this way in
-   samples 1, 2 and 3, so the regulation row gives no figure at present.
+Self-heating limiter NaN in the transient start
+   The transient operating point fails now and then with "The temperature
+   limiting function received NaN", followed by "Transient op failed,
+   timestep too small". The instance that the run names moves about: the
+   start-up detector xqd2 in most runs, core units in others, and a copy
+   with self-heating off in the detector only moved the trouble to a core
+   unit. The failure depends on numerical detail and not on the state that
+   is reached. At three failing regulation points (samples 1, 4 and 5 at
+   -40 C and 3.3 or 3.6 V), steps of 0.9, 1.1 and 0.5 us started where 1 us
+   failed, and every node agreed, while a 10 us supply ramp or 2 us steps
+   failed some of them. With 1 us steps the static benches of ``signoff sim
+   signoff/plavr.toml loop bgloop psrr noise drift --corner
+   tt,ss_cold,ff_hot`` failed one of 36 loop runs (ss_cold, 10 mOhm, no
+   load) and the drift run at tt. With 1.1 us steps every one of those runs
+   started, so the benches use 1.1 us. A DC temperature sweep that starts
+   from the transient operating point stalled in the same way at every
+   corner, so the drift bench takes a separate operating point at each of
+   its twelve temperatures, and the regulation bench one for every
+   temperature, supply and load, each from its own start. The regulation
+   bench retakes a start that fails in this way at 1.1 us and then 0.9 us.
+   The static decks cannot retry, because any ngspice error voids a run:
+   a change to a cell can move the points where this happens, so every
+   static bench must be rerun at every corner after such a change.
 
 Regulation sample 2 at -40 C
    Sample 2 lost its running state (vref 0.09 V) only when the DC walk
@@ -301,14 +315,15 @@ Resistor interleave left R_ptat off centre
    centre.
 
 
-Bandgap loop through the extracted core (open)
+Bandgap loop through the extracted core
    With the extracted core inside the regulator, the bandgap loop has
-   69.8 and 69.2 degrees at tt, 65.5 and 66.0 degrees at ss_cold and
-   71.9 degrees at ff_hot, at no load and 10 mA (``signoff run
-   signoff/bandgap_core.toml``). At ff_hot and 10 mA the operating point
-   fails (transient start, timestep too small), as in the open ff_hot entry
-   above, so that point gives no figure. signoff also holds the row
-   core_loop_extracted unmet while the other blocks in the bench have no
-   layout, although the runs simulate the extracted core, so the row stays
-   open. DRC, LVS (171 devices and 7 ports) and extraction (378 fF of
-   wiring) pass in the same run, and the area is 9732 um2.
+   69.8 and 69.6 degrees at tt, 65.7 and 66.4 degrees at ss_cold and
+   71.9 and 70.8 degrees at ff_hot, at no load and 10 mA (``signoff sim
+   signoff/plavr.toml bgloop --corner tt,ss_cold,ff_hot``, extracted core).
+   signoff holds the row core_loop_extracted of the core's own
+   configuration unmet while the other blocks in the bench have no layout,
+   although the runs simulate the extracted core, so that row stays open
+   with a ``tool:`` reason, and the bandgap_phase_margin row of the
+   regulator's configuration, which judges the same figure through the same
+   extracted core, stands in for it. DRC, LVS (171 devices and 7 ports)
+   and extraction (378 fF of wiring) pass, and the area is 9732 um2.

@@ -48,8 +48,8 @@ that says *pending* is listed in ``signoff/pending`` until its part exists.
      - ``current_limit`` lifts ea above 20 to 60 mA. The start-up biases the
        amplifier and buffer while the core is off, and its control nodes are
        currents into diode clamps of about 2 V, so that its own devices stay
-       under 3.0 V. The largest VGS over a short is not simulated yet.
-     - Shorted-output run at ff_hot: pending.
+       under 3.0 V.
+     - ``make short``, recorded in ``doc/shorted_output.rst``.
    * - R5
      - The lag capacitor of the error amplifier can leave about 2.2%
        overshoot after release at ff_hot with no load.
@@ -117,4 +117,75 @@ that says *pending* is listed in ``signoff/pending`` until its part exists.
        models configuration takes its extracted netlist through its
        ``layout`` key, so that psrr and regulation simulate it and fail if it
        is missing.
-     - Pending, with the drawn core.
+     - ``signoff run signoff/plavr.toml`` (every bench reads
+       ``build/layout/bandgap_core.gds``) and ``signoff run
+       signoff/bandgap_core.toml``.
+
+The first transistor-level regulator was then run whole and at the corner
+crossings, and its cells and benches were read again. Findings V1 to V5
+came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Every AC bench at ff_hot stops with "Transient op failed", and
+       regulation sample 2 starts its DC walk at 27 C, 2.7 V and no load in
+       a dead core (vref 0.09 V), because the static benches start the
+       solver from a table of nodesets typed for each corner.
+     - Serious
+     - The table is gone. Every static bench takes its operating point from
+       a 3 ms start-up transient from zero (``optran``), and the regulation
+       bench takes one for every temperature, supply and load. Started from
+       zero, sample 2 holds its running state at -40 C, 2.7 V and no load.
+     - Rows phase_margin, bandgap_phase_margin, psrr_dc, psrr_100k,
+       output_noise and regulation at every corner and sample in
+       ``signoff run signoff/plavr.toml``.
+   * - V2
+     - The settled short current at ff, 85 C, 2.7 V was read as 63 mA,
+       above the 60 mA of the plan, and a hard short from 10 mA peaks at
+       145 mA because the amplifier pulls ea down through R_z before the
+       filtered limit acts.
+     - Serious
+     - The 63 mA was read 20 us into the short, while the limit filter was
+       still charging. The settled current is 42 to 48 mA. An unfiltered
+       second path in the current limit, tripping 0.3 V above the filtered
+       one, bounds the peak at 95 mA for under 0.5 us, with the pass VSG at
+       2.29 V or less.
+     - ``make short`` at ff_hot and at ff, 85 C, 2.7 V, recorded in
+       ``doc/shorted_output.rst``.
+   * - V3
+     - The lag network (3.5 MOhm, 100 pF) leaves a tail of a few millivolts
+       that lasts a millisecond or more after a step and after start-up, so
+       the function bench read VOUT 1.2 mV low at 1 ms.
+     - Minor
+     - The tail is kept, because the lag zero sets the no-load phase margin.
+       The function bench runs 3 ms and reads the last 50 us, and the
+       datasheet states the tail.
+     - Rows output_typical and output_every_corner, datasheet.
+   * - V4
+     - ``benches/running.nodeset`` was typed out from settled start-ups by
+       a script that is not in the repository.
+     - Minor
+     - Removed with V1.
+     - V1's runs.
+   * - V5
+     - After the release pinj, vpre, c1, c2, p1 and p2 carry no current and
+       float, so the running state depends on its history, and pinj biases
+       an sg13_hv PMOS that feeds the error amplifier tail from vio (DC
+       rejection at ss_cold 54.5 or 58.5 dB depending on how the operating
+       point was reached).
+     - Serious
+     - pinj, c1 and c2 are held at vio by long PMOS leakers from the
+       reference mirror, vpre is held at ground by a long NMOS from the nb
+       bias, and p1 and p2 are emptied by switches driven by the hold timer.
+       Operating points from 100 ns and 1 us starts then agree within 4 uV
+       on every node.
+     - Row psrr_dc at every corner with the operating point found by the
+       bench itself.

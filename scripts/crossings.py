@@ -75,7 +75,8 @@ def document(results):
 The CI corners move process, supply and temperature together. The crossings
 below combine them the other way, as the specification's ranges allow, and
 set the passive and bipolar corners against the MOS corner. Each block runs
-its shortest bench once at each crossing, on the schematic, and is held to
+its shortest bench once at each crossing, with the extracted bandgap core
+and the other blocks as schematics, and is held to
 the specification's rows. You repeat the runs with ``make crossings``.
 
 +-----------------+-----------+

@@ -31,11 +31,10 @@ SWEEP_TEMPS = (-40, 27, 85)
 SWEEP_VIOS = (2.7, 3.3, 3.6)
 SWEEP_LOADS = (0.0, 10e-3)
 
-# Temperature steps from 27 C to each end, small enough for the solver to follow
-TEMP_STEPS = 10
-
-# Start-up transient that gives each sweep its first operating point
-START_STEP = 1e-6
+# Start-up transient that gives each operating point. The npn13G2 self-heating
+# limiter gets NaN now and then at one step and not at its neighbours, so a
+# failed start is taken again at the next step.
+START_STEPS = (1e-6, 1.1e-6, 0.9e-6, 1.2e-6, 0.8e-6, 1.3e-6, 0.7e-6)
 START_TIME = 3e-3
 
 # The bandgap current is judged by this probe and threshold alone
@@ -51,7 +50,10 @@ LOG_ERRORS = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
-# An operating-point sweep must start from its transient, never from Newton
+# A start that the self-heating limiter stalls, which the next step may clear
+TRANSIENT_START_FAILED = re.compile(r"transient op failed", re.IGNORECASE)
+
+# An operating point must start from its transient, never from Newton
 OTHER_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting source stepping", re.IGNORECASE)
 
 
@@ -182,13 +184,13 @@ def error_pct(vouts):
 
 # Decks
 
-def bench_lines(header, netlist, top_level, code, supply_line):
+def bench_lines(header, netlist, top_level, code, supply_line, vio=TRIM_VIO, load=TRIM_LOAD):
     bits = [(code >> bit) & 1 for bit in range(4)]
     lines = [
         f".include {header}",
         f".include {netlist}",
         f".include {top_level}",
-        f".param vdd={TRIM_VIO} iload={TRIM_LOAD}",
+        f".param vdd={vio:g} iload={load:g}",
         "",
         "* supply through 1 Ohm",
         supply_line,
@@ -227,43 +229,24 @@ def transient_deck(header, netlist, top_level, code, raw_path):
     return "\n".join(lines)
 
 
-def operating_deck(header, netlist, top_level, code):
-    lines = [f"* Regulation operating points, code {code}"]
-    lines += bench_lines(header, netlist, top_level, code, "vsupply supply 0 dc {vdd}")
+def operating_deck(header, netlist, top_level, code, temp, vio, load, step=START_STEPS[0]):
+    lines = [f"* Regulation operating point, code {code}, {temp} C, {vio} V, {load * 1e3:g} mA"]
+    lines += bench_lines(header, netlist, top_level, code, "vsupply supply 0 dc {vdd}", vio, load)
+
+    # The later .temp line takes over from the header's
+    lines.insert(2, f".temp {temp:g}")
     lines += [
         ".control",
         "set num_threads=1",
         "",
-        f"foreach rail {' '.join(str(vio) for vio in SWEEP_VIOS)}",
-        f"  foreach current {' '.join(f'{load:g}' for load in SWEEP_LOADS)}",
-        "    alterparam vdd = $rail",
-        "    alterparam iload = $current",
-    ]
-
-    # Sweep away from room temperature. Each sweep takes its first point from a
-    # start-up transient from zero at 27 C with the supplies at their DC
-    # values, then follows that state.
-    for temp in SWEEP_TEMPS:
-        if temp == TRIM_TEMP:
-            continue
-        # reset drops the optran setting, so it is given again after each
-        lines += [
-            "    reset",
-            f"    optran 0 0 0 {START_STEP:g} {START_TIME:g} 0",
-            f"    dc temp {TRIM_TEMP} {temp} {(temp - TRIM_TEMP) / TEMP_STEPS:g}",
-            "    let output = v(vout)",
-            f"    let bandgap = {BANDGAP_PROBE}",
-            "    let output_room = output[0]",
-            "    let bandgap_room = bandgap[0]",
-            f"    let output_end = output[{TEMP_STEPS}]",
-            f"    let bandgap_end = bandgap[{TEMP_STEPS}]",
-        ]
-        if temp == SWEEP_TEMPS[-1]:
-            lines.append(f"    echo point {TRIM_TEMP} $rail $current $&output_room $&bandgap_room")
-        lines.append(f"    echo point {temp} $rail $current $&output_end $&bandgap_end")
-    lines += [
-        "  end",
-        "end",
+        "* Take the operating point from a start-up transient from zero at this",
+        "* temperature. A DC temperature sweep from such a start stalls the npn13G2",
+        "* self-heating limiter, so every point is a run of its own.",
+        f"optran 0 0 0 {step:g} {START_TIME:g} 0",
+        "op",
+        "let output = v(vout)",
+        f"let bandgap = {BANDGAP_PROBE}",
+        f"echo point {temp:g} {vio:g} {load:g} $&output $&bandgap",
         ".endc",
         ".end",
         "",
@@ -319,16 +302,31 @@ class TrimBench:
         return vouts[-1]
 
     def sweep(self, code):
-        deck_path = self.folder / f"operating_code{code:02d}.sp"
-        deck_path.write_text(operating_deck(self.header, self.netlist, self.top_level, code))
         print(f"regulation: operating points at code {code}", flush=True)
-        text = run_ngspice(deck_path, f"operating points at code {code}")
-        check_log(text, f"operating points at code {code}", OTHER_START)
+        text = "".join(self.operating_point(code, temp, vio, load)
+                       for temp in SWEEP_TEMPS for vio in SWEEP_VIOS for load in SWEEP_LOADS)
         points = parse_points(text)
         check_bandgap(points)
         for (temp, vio, load), (vout, bandgap) in sorted(points.items()):
             print(f"regulation: code {code:2d} {temp:4g} C {vio:.1f} V {load * 1e3:4g} mA  vout {vout:.5f} V")
         return error_pct(vout for vout, bandgap in points.values())
+
+    def operating_point(self, code, temp, vio, load):
+        deck_path = self.folder / f"operating_code{code:02d}_{temp:+d}C_{vio:g}V_{load * 1e3:g}mA.sp"
+        what = f"operating point at code {code}, {temp} C, {vio:g} V, {load * 1e3:g} mA"
+        for step in START_STEPS:
+            deck_path.write_text(operating_deck(self.header, self.netlist, self.top_level, code, temp, vio, load, step))
+            try:
+                log = run_ngspice(deck_path, what)
+                check_log(log, what, OTHER_START)
+                return log
+            except RegulationError as error:
+                log_path = deck_path.with_suffix(".log")
+                log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+                if not TRANSIENT_START_FAILED.search(log) or step == START_STEPS[-1]:
+                    raise
+                print(f"regulation: {what} failed at {step * 1e6:g} us steps ({error}); taking the start again",
+                      flush=True)
 
 
 def main():

@@ -110,11 +110,13 @@ def test_undershoot(tmp_path):
 
 # reference drift, box method
 def test_box_drift(tmp_path):
-    figures, _ = run_bench("drift", "standin_static.spice", tmp_path,
-                           rout=1e-3, hp_gain=0, vref_level=0.8)
-    temps = [27 + 5.8 * k for k in range(11)] + [27 - 6.7 * k for k in range(11)]
+    figures, log = run_bench("drift", "standin_static.spice", tmp_path,
+                             rout=1e-3, hp_gain=0, vref_level=0.8)
+    assert "Error" not in log, log
+    temps = [-40 + 12.5 * k for k in range(11)] + [27]
     mean_factor = 1 + 100e-6 * (sum(temps) / len(temps) - 27)
-    assert figures["tc_ppm"] == pytest.approx(100 / mean_factor, rel=0.001)
+    assert figures["tc_ppm"] == pytest.approx(100 / mean_factor, rel=1e-4)
+    assert figures["points"] == 12
 
 
 def test_drift_fails_without_core(tmp_path):

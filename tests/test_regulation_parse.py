@@ -186,14 +186,76 @@ def test_transient_deck_starts_from_zero():
         "etrim0 drive0 0 vout 0 1", "etrim1 drive1 0 vout 0 1", "etrim2 drive2 0 vout 0 1", "etrim3 drive3 0 vout 0 0"]
 
 
-def test_operating_deck_starts_from_own_transient():
-    deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8)
+@pytest.mark.parametrize("temp, vio, load", [(-40, 2.7, 0.0), (85, 3.6, 0.01)])
+def test_operating_deck_starts_from_own_transient(temp, vio, load):
+    deck = regulation.operating_deck(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), 8, temp, vio, load)
     lines = deck.splitlines()
-    # every sweep follows a reset, which drops the optran setting
-    assert lines.count("    reset") == lines.count("    optran 0 0 0 1e-06 0.003 0") == 2
-    assert ".nodeset" not in deck and "nodeset" not in deck
-    assert "alterparam iload = $current" in deck
-    assert "alterparam vdd = $rail" in deck
-    assert "dc temp 27 85 5.8" in deck and "dc temp 27 -40 -6.7" in deck
+    # the deck's temperature follows the header's
+    assert lines[1] == ".include /h.spice" and lines[2] == f".temp {temp}"
+    assert lines.count(f".temp {temp}") == 1 and "dc temp" not in deck
+    assert f".param vdd={vio} iload={load:g}" in lines
+    assert lines.count("optran 0 0 0 1e-06 0.003 0") == lines.count("op") == 1
+    assert f"echo point {temp} {vio} {load:g} $&output $&bandgap" in lines
+    assert "nodeset" not in deck and "alterparam" not in deck and "reset" not in deck
     assert "etrim3 drive3 0 vout 0 1" in deck
     assert "seed" not in deck
+
+
+# Retaking a failed start
+START_FAILED = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+POINT = "point 27 3.3 0 1.2 0.8\n"
+
+
+def fake_runs(monkeypatch, outcomes):
+    """Answer each run with the next log; a log that holds an error fails the run as ngspice would."""
+    calls = []
+
+    def run(deck_path, what):
+        calls.append(deck_path.read_text())
+        log = outcomes[len(calls) - 1]
+        deck_path.with_suffix(".log").write_text(log)
+        regulation.check_log(log, what)
+        return log
+    monkeypatch.setattr(regulation, "run_ngspice", run)
+    return calls
+
+
+def bench(tmp_path):
+    return regulation.TrimBench(Path("/h.spice"), Path("/n.spice"), Path("/p.spice"), tmp_path)
+
+
+def test_failed_start_is_taken_again_at_the_next_step(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [START_FAILED, START_FAILED, POINT])
+    assert bench(tmp_path).operating_point(8, 27, 3.3, 0.0) == POINT
+    steps = [line for call in calls for line in call.splitlines() if line.startswith("optran")]
+    assert steps == ["optran 0 0 0 1e-06 0.003 0", "optran 0 0 0 1.1e-06 0.003 0", "optran 0 0 0 9e-07 0.003 0"]
+
+
+def test_other_failures_are_not_taken_again(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["Error: no such command\n", POINT])
+    with pytest.raises(RegulationError, match="no such command"):
+        bench(tmp_path).operating_point(8, 27, 3.3, 0.0)
+    assert len(calls) == 1
+
+
+def test_start_that_fails_at_every_step_fails(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, [START_FAILED] * 7)
+    with pytest.raises(RegulationError, match="Transient op failed"):
+        bench(tmp_path).operating_point(8, -40, 3.6, 0.01)
+    assert len(calls) == len(regulation.START_STEPS) == 7
+
+
+def test_start_from_newton_is_not_accepted(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["Note: Starting dynamic gmin stepping\n" + POINT])
+    with pytest.raises(RegulationError):
+        bench(tmp_path).operating_point(8, 27, 3.3, 0.0)
+
+
+def test_sweep_takes_every_point(monkeypatch, tmp_path):
+    def run(deck_path, what):
+        point = next(line for line in deck_path.read_text().splitlines() if line.startswith("echo point"))
+        temp, vio, load = point.split()[2:5]
+        return f"point {temp} {vio} {load} {1.2 + float(temp) * 1e-4:.6f} 0.8\n"
+    monkeypatch.setattr(regulation, "run_ngspice", run)
+    # the worst point is at 85 C: 1.2085 V, 0.708% high
+    assert bench(tmp_path).sweep(8) == pytest.approx(0.7083, abs=1e-3)
