@@ -17,8 +17,10 @@ resr esr 0 0.1
 vmeter vout load 0
 bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
 
-* 10 mOhm short from 500 to 700 us, 100 ns edges
-vshort short 0 pwl(0 0 500u 0 500.1u 1 700u 1 700.1u 0)
+* 10 mOhm short from 500 to 700 us. It closes and opens over 1 us, because
+* with 100 ns edges the solver stopped at the corner of the edge (timestep
+* too small on a core npn13G2) at ff, 2.7 V, 85 C and no load.
+vshort short 0 pwl(0 0 500u 0 501u 1 700u 1 701u 0)
 bshort vout 0 i = v(vout) * v(short) / 0.01
 
 xdut vio vout 0 trim0 trim1 trim2 trim3 plavr

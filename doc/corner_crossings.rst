@@ -4,7 +4,8 @@ Corner crossings
 The CI corners move process, supply and temperature together. The crossings
 below combine them the other way, as the specification's ranges allow, and
 set the passive and bipolar corners against the MOS corner. Each block runs
-its shortest bench once at each crossing, on the schematic, and is held to
+its shortest bench once at each crossing, with the extracted bandgap core
+and the other blocks as schematics, and is held to
 the specification's rows. You repeat the runs with ``make crossings``.
 
 +-----------------+-----------+
@@ -55,17 +56,17 @@ ss_cold
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
 | Row                                                                                  | Limit                         | Worst        | Where                          | Status               |
 +======================================================================================+===============================+==============+================================+======================+
-| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.2036 V     | ss_cold iload=0                | met on the schematic |
+| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.1986 V     | ss_cold iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 82.203 us    | ss_cold iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 85.264 us    | ss_cold iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 57.311 deg   | ss_cold esr=0.01 iload=0.01    | met on the schematic |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 57.307 deg   | ss_cold esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 63.459 deg   | ss_cold iload=0                | met on the schematic |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 65.666 deg   | ss_cold iload=0                | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 7.2228 ppm/C | ss_cold                        | met on the schematic |
+| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 3.6406 ppm/C | ss_cold                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.2044 V     | ss_cold iload=0 tramp=1e-05    | met on the schematic |
+| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.201 V      | ss_cold iload=0 tramp=1e-05    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
 
 ff_hot_low
@@ -74,23 +75,18 @@ ff_hot_low
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
 | Row                                                                                  | Limit                         | Worst        | Where                             | Status               |
 +======================================================================================+===============================+==============+===================================+======================+
-| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.2029 V     | ff_hot_low iload=0                | met on the schematic |
+| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.199 V      | ff_hot_low iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 57.1 us      | ff_hot_low iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 58.376 us    | ff_hot_low iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   |  deg         |                                   | not measured         |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 73.307 deg   | ff_hot_low esr=0.01 iload=0       | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   |  deg         |                                   | not measured         |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 70.904 deg   | ff_hot_low iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 6.2991 ppm/C | ff_hot_low                        | met on the schematic |
+| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 3.4003 ppm/C | ff_hot_low                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.2084 V     | ff_hot_low iload=0 tramp=1e-05    | met on the schematic |
+| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.2054 V     | ff_hot_low iload=0 tramp=1e-05    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-
-The rows not met at ff_hot_low, with the reason that the run gave:
-
-- phase_margin, not measured: 2 of 2 runs gave no value: at ff_hot_low esr=0.01 iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- bandgap_phase_margin, not measured: 2 of 2 runs gave no value: at ff_hot_low iload=0, ngspice had not finished after 5 minutes (patience = 3 triples every time-out)
 
 tt_passives_bcs
 ---------------
@@ -98,23 +94,18 @@ tt_passives_bcs
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
 | Row                                                                                  | Limit                         | Worst        | Where                                  | Status               |
 +======================================================================================+===============================+==============+========================================+======================+
-| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.216 V      | tt_passives_bcs iload=0                | met on the schematic |
+| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.2123 V     | tt_passives_bcs iload=0                | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 26.291 us    | tt_passives_bcs iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 28.19 us     | tt_passives_bcs iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   |  deg         |                                        | not measured         |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 66.849 deg   | tt_passives_bcs esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   |  deg         |                                        | not measured         |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 62.615 deg   | tt_passives_bcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 38.018 ppm/C | tt_passives_bcs                        | met on the schematic |
+| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 42.902 ppm/C | tt_passives_bcs                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.2187 V     | tt_passives_bcs iload=0 tramp=1e-05    | met on the schematic |
+| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.215 V      | tt_passives_bcs iload=0 tramp=1e-05    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-
-The rows not met at tt_passives_bcs, with the reason that the run gave:
-
-- phase_margin, not measured: 2 of 2 runs gave no value: at tt_passives_bcs esr=0.01 iload=0, ngspice: Error: bandgap core not running
-- bandgap_phase_margin, not measured: 2 of 2 runs gave no value: at tt_passives_bcs iload=0, ngspice: Error: bandgap core not running
 
 tt_passives_wcs
 ---------------
@@ -122,20 +113,15 @@ tt_passives_wcs
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
 | Row                                                                                  | Limit                         | Worst        | Where                                  | Status               |
 +======================================================================================+===============================+==============+========================================+======================+
-| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.1803 V     | tt_passives_wcs iload=0.01             | met on the schematic |
+| Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.18 V       | tt_passives_wcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 101.19 us    | tt_passives_wcs iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 102.96 us    | tt_passives_wcs iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   |  deg         |                                        | not measured         |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 72.072 deg   | tt_passives_wcs esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   |  deg         |                                        | not measured         |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 73.21 deg    | tt_passives_wcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 49.502 ppm/C | tt_passives_wcs                        | met on the schematic |
+| Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 43.528 ppm/C | tt_passives_wcs                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.1871 V     | tt_passives_wcs iload=0 tramp=1e-05    | met on the schematic |
+| Peak output during start-up from zero, 5% above nominal at most                      | at most 1.26                  | 1.1845 V     | tt_passives_wcs iload=0 tramp=1e-05    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-
-The rows not met at tt_passives_wcs, with the reason that the run gave:
-
-- phase_margin, not measured: 2 of 2 runs gave no value: at tt_passives_wcs esr=0.01 iload=0, ngspice had not finished after 5 minutes (patience = 3 triples every time-out)
-- bandgap_phase_margin, not measured: 2 of 2 runs gave no value: at tt_passives_wcs iload=0, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more

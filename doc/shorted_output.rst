@@ -8,10 +8,11 @@ about 0.3 V higher on the same sense node and lifts ea as soon as the pass
 current overshoots. This bounds the peak while the filtered path catches up.
 
 The shorted-output run starts the regulator from zero at 10 mA and at no
-load, shorts vout to ground through 10 mOhm from 500 to 700 us, and releases
-it. The runs are at ff_hot (ff, 3.6 V, 85 C, bcs passives) and at ff_hot_low
-(ff, 2.7 V, 85 C, bcs passives), on the schematic. You repeat them with
-``make short``.
+load, shorts vout to ground through 10 mOhm from 500 to 700 us, closing and
+opening the short over 1 us, and releases it. The runs are at ff_hot (ff,
+3.6 V, 85 C, bcs passives) and at ff_hot_low (ff, 2.7 V, 85 C, bcs
+passives), with the extracted bandgap core and the other blocks as
+schematics. You repeat them with ``make short``.
 
 The settled current is the mean VIO current over the last 10 us of the
 short. The recovery time runs from the release until the output stays within
@@ -25,13 +26,13 @@ Results
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
 | Run                   | Peak VIO current (mA) | Settled VIO current (mA) | Pass VSG (V) | Largest hv VGS (V) | Largest hv pair (V) | Recovery to 2% (us) | Peak after release (V) |
 +=======================+=======================+==========================+==============+====================+=====================+=====================+========================+
-| ff_hot iload=0        | 75.95                 | 47.75                    | 2.081        | 2.54               | 3.6                 | 49.36               | 1.21                   |
+| ff_hot iload=0        | 77.37                 | 47.18                    | 2.375        | 2.544              | 3.601               | 50.14               | 1.207                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot iload=0.01     | 94.71                 | 47.75                    | 2.293        | 2.315              | 3.595               | 61.72               | 1.201                  |
+| ff_hot iload=0.01     | 79.82                 | 47.18                    | 2.383        | 2.383              | 3.6                 | 62.42               | 1.198                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot_low iload=0    | 60.37                 | 42.19                    | 1.911        | 1.911              | 2.7                 | 55.5                | 1.209                  |
+| ff_hot_low iload=0    | 60.7                  | 41.73                    | 1.943        | 1.943              | 2.703               | 56.14               | 1.206                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot_low iload=0.01 | 64.09                 | 42.19                    | 1.96         | 1.96               | 2.695               | 67.25               | 1.201                  |
+| ff_hot_low iload=0.01 | 62.26                 | 41.73                    | 1.955        | 1.955              | 2.705               | 68.11               | 1.198                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
 
 Verdicts
@@ -40,19 +41,19 @@ Verdicts
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
 | Row                                                             | Limit                   | Worst | Where             | Status                              |
 +=================================================================+=========================+=======+===================+=====================================+
-| VIO current at the end of a 200 us hard short                   | at least 20, at most 60 | 47.75 | ff_hot iload=0    | met on the schematic                |
+| VIO current at the end of a 200 us hard short                   | at least 20, at most 60 | 47.18 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest pass device VSG, before, during and after the short     | at most 3               | 2.293 | ff_hot iload=0.01 | met on the schematic                |
+| Largest pass device VSG, before, during and after the short     | at most 3               | 2.383 | ff_hot iload=0.01 | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest gate-source voltage of any sg13_hv device               | at most 3.3             | 2.54  | ff_hot iload=0    | met on the schematic                |
+| Largest gate-source voltage of any sg13_hv device               | at most 3.3             | 2.544 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest voltage between any two terminals of any sg13_hv device | at most 3.6             | 3.6   | ff_hot iload=0    | met on the schematic                |
+| Largest voltage between any two terminals of any sg13_hv device | at most 3.6             | 3.601 | ff_hot iload=0    | missed on the schematic             |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Peak output after the release, 5% above nominal at most         | at most 1.26            | 1.21  | ff_hot iload=0    | met on the schematic                |
+| Peak output after the release, 5% above nominal at most         | at most 1.26            | 1.207 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Peak VIO current during the short, reported                     | no limit                | 75.95 | ff_hot iload=0    | measured on the schematic (stretch) |
+| Peak VIO current during the short, reported                     | no limit                | 77.37 | ff_hot iload=0    | measured on the schematic (stretch) |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Time from the release to the output staying within 2%, reported | no limit                | 49.36 | ff_hot iload=0    | measured on the schematic (stretch) |
+| Time from the release to the output staying within 2%, reported | no limit                | 50.14 | ff_hot iload=0    | measured on the schematic (stretch) |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
 
 Worst devices
@@ -61,11 +62,11 @@ Worst devices
 +-----------------------+------------------------------+-------------------------------+
 | Run                   | Largest pair                 | Largest VGS                   |
 +=======================+==============================+===============================+
-| ff_hot_iload_0        | xdut.xloops.xstartup.xmvs db | xdut.xloops.xstartup.xmcs gs  |
+| ff_hot_iload_0        | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xstartup.xmcs gs  |
 +-----------------------+------------------------------+-------------------------------+
-| ff_hot_iload_0.01     | xdut.xloops.xstartup.xmvs db | xdut.xloops.xstartup.xmcs gs  |
+| ff_hot_iload_0.01     | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+
-| ff_hot_low_iload_0    | xdut.xloops.xstartup.xmvs db | xdut.xloops.xlimit.xmsense gs |
+| ff_hot_low_iload_0    | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+
-| ff_hot_low_iload_0.01 | xdut.xloops.xstartup.xmvs db | xdut.xloops.xlimit.xmsense gs |
+| ff_hot_low_iload_0.01 | xdut.xloops.xstartup.xmpq ds | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+

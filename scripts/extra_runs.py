@@ -1,12 +1,13 @@
 """Runs outside CI"""
 import csv
+import os
 import subprocess
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT = ROOT / "signoff" / "plavr.toml"
-JOBS = 2
+JOBS = int(os.environ.get("JOBS", "2"))
 
 
 def project_config():

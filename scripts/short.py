@@ -67,10 +67,11 @@ about 0.3 V higher on the same sense node and lifts ea as soon as the pass
 current overshoots. This bounds the peak while the filtered path catches up.
 
 The shorted-output run starts the regulator from zero at 10 mA and at no
-load, shorts vout to ground through 10 mOhm from 500 to 700 us, and releases
-it. The runs are at ff_hot (ff, 3.6 V, 85 C, bcs passives) and at ff_hot_low
-(ff, 2.7 V, 85 C, bcs passives), with the extracted bandgap core and the
-other blocks as schematics. You repeat them with ``make short``.
+load, shorts vout to ground through 10 mOhm from 500 to 700 us, closing and
+opening the short over 1 us, and releases it. The runs are at ff_hot (ff,
+3.6 V, 85 C, bcs passives) and at ff_hot_low (ff, 2.7 V, 85 C, bcs
+passives), with the extracted bandgap core and the other blocks as
+schematics. You repeat them with ``make short``.
 
 The settled current is the mean VIO current over the last 10 us of the
 short. The recovery time runs from the release until the output stays within
