@@ -43,7 +43,6 @@ netlists:
 
 # Draw the bandgap core and add the rhigh layers that Magic leaves out
 MAGIC ?= magic
-PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/bandgap_core.gds
@@ -53,7 +52,7 @@ build/layout/bandgap_core.gds: layout/bandgap_core.tcl layout/rhigh_layers.py
 	MAGIC_GDS=build/layout/bandgap_core.magic.gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_core.tcl \
 	  > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep "^bandgap_core:" build/layout/magic.log
-	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/bandgap_core.magic.gds $@
+	$(PYTHON) layout/rhigh_layers.py build/layout/bandgap_core.magic.gds $@
 
 clean:
 	rm -rf build

@@ -283,6 +283,36 @@ Gate-drain voltage of off devices
    3.6 V. An NMOS cascode with its gate on vio was tried on the trip drains,
    and was dropped because its gate sees 3.6 V against its bulk.
 
+Short edge stopped the solver
+   With the short closing in 100 ns, the run at ff, 2.7 V, 85 C and no load
+   stopped at the corner of the edge with "timestep too small" on a core
+   npn13G2 of the extracted core (``make short``). A copy of the run with a
+   1 us edge, with a 100 ns largest step, or with a 20 ns print step was
+   tried, and only the 1 us edge ran through, so the short now closes and
+   opens over 1 us. The current limit then bounds the first peak at 60.7 to
+   79.8 mA, against 95 mA with the 100 ns edge.
+
+Start-up node kicked above vio after a short (open)
+   In the same run at ff_hot and no load, pinj rises to 3.6008 V while vio
+   is 3.59998 V, about 17 us after the short releases, so the drain-source
+   voltage of xstartup.xmq reaches 3.601 V against the 3.6 V bound on any
+   terminal pair (``make short``, extracted core). pinj is held at vio
+   only by a 75 nA leaker and the diode xmpid, so a transient that couples
+   charge into it can lift it a little above the rail. No fix has been
+   tried yet, and the bound stays listed in ``signoff/pending``.
+
+Far trim codes slow the function bench
+   A trial fault that exchanged trim2 and trim3 at the divider (code 4 in
+   place of 8) gave 1.1588 V at tt and 10 mA, but its no-load function run
+   was still running after 10 CPU minutes with singular-matrix warnings on
+   divider string nodes, and an earlier trial at code 1 and 10 mA stopped
+   at 25 us with "timestep too small" on the start-up detector (``signoff
+   sim signoff/plavr.toml function --corner tt``, on a patched copy). The
+   planted circuit fault is therefore aimed at the psrr bench instead (the
+   error amplifier's fold device drawn with L = 2 um, which gives 41.7 to
+   46.8 dB of DC rejection). Start-up at codes far from 8 is not yet run by
+   any bench.
+
 Divider
 -------
 

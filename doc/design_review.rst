@@ -154,10 +154,12 @@ came from that reading.
        filtered limit acts.
      - Serious
      - The 63 mA was read 20 us into the short, while the limit filter was
-       still charging. The settled current is 42 to 48 mA. An unfiltered
-       second path in the current limit, tripping 0.3 V above the filtered
-       one, bounds the peak at 95 mA for under 0.5 us, with the pass VSG at
-       2.29 V or less.
+       still charging. The settled current is 41.7 to 47.2 mA. An
+       unfiltered second path in the current limit, tripping 0.3 V above
+       the filtered one, bounds the first peak at 61 to 80 mA with the
+       short closing over 1 us, with the pass VSG at 2.38 V or less. The
+       3.6 V bound on any terminal pair is missed by 1 mV (see the design
+       notes).
      - ``make short`` at ff_hot and at ff, 85 C, 2.7 V, recorded in
        ``doc/shorted_output.rst``.
    * - V3

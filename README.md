@@ -34,31 +34,47 @@ output, so the reference sees the regulated 1.2 V and not the raw rail.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), at the
-corners tt (3.3 V, 27 C), ss_cold (ss, 2.7 V, -40 C, wcs passives) and ff_hot
-(ff, 3.6 V, 85 C, bcs passives). Every figure comes from the run
-`signoff run signoff/plavr.toml` in CI on a clean clone. The worst figure
-over the corners and the bench parameters is given, with the corner where it
-occurs.
+The bandgap core is drawn (`layout/bandgap_core.tcl`) and every bench
+simulates its extracted netlist, with the other blocks as schematics with
+estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V,
+-40 C, wcs passives and npn13G2) and ff_hot (ff, 3.6 V, 85 C, bcs passives
+and npn13G2). Every figure below comes from `signoff run
+signoff/plavr.toml` (or `signoff/bandgap_core.toml` for the drawn core) in CI
+on a clean clone, and is the worst over the corners and the bench
+parameters, with the corner where it occurs.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| Output at code 8, typical (function.vout_v) | 1.17 to 1.23 V | 1.1985 V | tt, 10 mA | signoff run | met |
-| Output at code 8, every corner | 1.128 to 1.272 V | 1.1985 to 1.2031 V | tt 10 mA, ff_hot no load | signoff run | met |
-| Quiescent current (function.iq_ua) | at most 60 uA | 34.0 uA | tt, no load | signoff run | met |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | 71.4 us | ss_cold, 10 mA, 10 us ramp | signoff run | met |
-| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.215 V | ff_hot, no load, 1 ms ramp | signoff run | met |
-| Start-up at ss_cold with mismatch (project row) | at most 200 us | 81.7 us | ss_cold, sample 4 of 8 | signoff run | met |
-| Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | signoff run | tt and ss_cold met, ff_hot pending |
-| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 63.5 deg | ss_cold | signoff run | tt and ss_cold met, ff_hot pending |
-| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 58.5 dB | ss_cold | signoff run | tt and ss_cold met, ff_hot pending |
-| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | signoff run | tt and ss_cold met, ff_hot pending |
-| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.3 mV | ff_hot, 10 mOhm | signoff run | met |
-| Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 10.5 ppm/C | tt | signoff run | met |
-| Output error after trim (regulation.error_pct) | at most 2.5% | 1.11% | tt, 7 of 8 samples | signoff run | pending, one sample gives no figure |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | 2.91% | tt, 7 of 8 samples | signoff run | reported |
-| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 377 uV | ss_cold, 10 mA | signoff run | stretch, missed at tt and ss_cold, no ff_hot figure |
-| Model against transistors (model.psrr_error_db) | at most 3 dB | none | | | pending, model not built |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Output at code 8, typical (function.vout_v) | 1.17 to 1.23 V | 1.1967 V | tt, 10 mA | met |
+| Output at code 8, every corner | 1.128 to 1.272 V | 1.1967 to 1.2003 V | over the corners and loads | met |
+| Quiescent current (function.iq_ua) | at most 60 uA | 34.2 uA | tt, no load | met |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | 85.3 us | ss_cold, 10 mA, 10 us ramp | met |
+| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | met |
+| Start-up at ss_cold with mismatch (project row) | at most 200 us | 95.2 us | ss_cold, sample 7 of 8 | met |
+| Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | met |
+| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.7 deg | ss_cold, no load | met |
+| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.9 dB | ss_cold, 10 mOhm | met |
+| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | met |
+| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | met |
+| Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | 0.634% | tt, sample 2 of 8 | met |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | 2.96% | tt, sample 7 of 8 | reported |
+| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | stretch, missed at every corner |
+| Model against transistors (model.psrr_error_db) | at most 3 dB | none | | pending, model not built |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.7 deg | ss_cold, no load | pending, see below |
+| Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | reported |
+
+The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
+(171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
+scripts find no LU.b or wide-line spacing violation in it. signoff holds
+core_loop_extracted unmet while the other blocks of its bench have no
+layout, although its runs simulate the extracted core, so it stays listed
+with a `tool:` reason. The row bandgap_phase_margin judges the same figure
+through the same extracted core.
+
+The shorted output (`make short`, results in `doc/shorted_output.rst`) and
+the corner crossings (`make crossings`, results in
+`doc/corner_crossings.rst`) run outside CI.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their measured figure and the reason. The datasheet is
@@ -67,32 +83,38 @@ the failures met during the design in `doc/design_notes.rst`.
 
 ## Using the repository
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with pytest
-and numpy, and the sign-off command `signoff`, which judges every row of the
-specification from fresh simulations. Only a last line of `SIGNOFF PASS` from
-`signoff run` means signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, KLayout
+with its Python module, Python 3 with pytest and numpy, and the sign-off
+command `signoff`, which judges every row of the specification from fresh
+simulations. Only a last line of `SIGNOFF PASS` from `signoff run` means
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner with `signoff sim` and prints the merged table of rows |
-| `make test` | runs the pytest tests, prints `signoff/pending`, then runs `signoff run signoff/plavr.toml` (this is what CI runs) |
+| `make` | draws the core, runs every bench at the typical corner with `signoff sim` and prints the merged table of rows |
+| `make test` | runs the pytest tests, draws the core and measures its LU.b and wide-line spacing with the project's own scripts, prints `signoff/pending`, then runs `signoff run` on `signoff/plavr.toml` and `signoff/bandgap_core.toml` (this is what CI runs) |
+| `make layout` | draws the bandgap core into `build/layout/bandgap_core.gds` |
 | `make netlists` | regenerates the generated netlists (`cells/divider.spice`, `cells/bandgap_core.spice`) |
+| `make short` | runs the shorted output at ff_hot and at ff, 85 C, 2.7 V and writes `doc/shorted_output.rst` |
+| `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/corner_crossings.rst` |
+| `make plots` | redraws the datasheet curves from the runs of `make` |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/plavr.toml loop --corner tt`.
 
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
-present, and runs `make test`. On a clean clone, `make test` in CI took 1002 s (about 17 minutes) of wall time on 8 cores, most of it in `signoff run`.
+present, and runs `make test`. `.ci/run` prints the wall time of `make test` as its last line.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file; `plavr.spice` is the top level (`plavr`, and `plavr_open` with both loops opened at block ports for loop probes) |
-| `benches/` | one ngspice deck a bench; `running.nodeset` starts the solver in the running state |
-| `scripts/` | the regulation command bench, the netlist generators and helpers |
+| `benches/` | one ngspice deck a bench |
+| `layout/` | the Magic script of the drawn bandgap core and the step that adds the rhigh layers Magic leaves out |
+| `scripts/` | the regulation command bench, the shorted-output and crossing runs, the netlist generators, the layout rule scripts and helpers |
 | `model/` | the trim law and the trim search |
-| `signoff/` | the sign-off configuration, the locked limits copy and `pending` |
-| `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits with known answers |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the two sign-off configurations, the locked limits copies and `pending` |
+| `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits and drawn layout cases with known answers, `tests/faults/` the planted faults |
+| `doc/` | datasheet, design review, design notes, shorted-output and crossing results |
