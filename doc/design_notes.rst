@@ -296,10 +296,17 @@ Start-up node kicked above vio after a short (open)
    In the same run at ff_hot and no load, pinj rises to 3.6008 V while vio
    is 3.59998 V, about 17 us after the short releases, so the drain-source
    voltage of xstartup.xmq reaches 3.601 V against the 3.6 V bound on any
-   terminal pair (``make short``, extracted core). pinj is held at vio
-   only by a 75 nA leaker and the diode xmpid, so a transient that couples
-   charge into it can lift it a little above the rail. No fix has been
-   tried yet, and the bound stays listed in ``signoff/pending``.
+   terminal pair (``make short``, extracted core). At that moment vio is
+   still 3.580 V, so pinj sits 20 mV above the rail: it is held only by the
+   75 nA leaker xmlj, whose long gate couples the 50 mV step of pr at the
+   release into pinj, against the small gate capacitance of xmpid and xmpi
+   to vio. A 1 pF capacitor from pinj to vio was tried and brought the run
+   to 3.600 V worst with every other short row met, but the whole CI run on
+   that circuit lost two runs to the solver (the drift run at tt, with the
+   self-heating NaN of the transient start, and start-up sample 5 at
+   ss_cold, timestep too small on the detector npn13G2 at 60 us), so the
+   capacitor was taken out again and the bound stays listed in
+   ``signoff/pending``.
 
 Far trim codes slow the function bench
    A trial fault that exchanged trim2 and trim3 at the divider (code 4 in
