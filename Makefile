@@ -45,9 +45,9 @@ netlists:
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/bandgap_core.gds
+layout: $(CORE_GDS)
 
-build/layout/bandgap_core.gds: layout/bandgap_core.tcl layout/rhigh_layers.py
+$(CORE_GDS): layout/bandgap_core.tcl layout/rhigh_layers.py
 	@mkdir -p build/layout
 	MAGIC_GDS=build/layout/bandgap_core.magic.gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/bandgap_core.tcl \
 	  > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)

@@ -22,8 +22,9 @@ set num_threads=1
 * Take every operating point from a 3 ms start-up transient from zero with
 * the supplies at their DC values, because Newton from zero finds the core's
 * zero-current state. Each later analysis repeats the same transient. Keep
-* the 1 us step: at 5 and 10 us, or with a supply ramp, the npn13G2
-* self-heating limiter gets NaN in some runs.
+* the 1.1 us step: at 1 us one loop run and the tt drift run, and at 5 and
+* 10 us or with a supply ramp other runs, stalled the npn13G2 self-heating
+* limiter with NaN.
 optran 0 0 0 1.1u 3m 0
 
 save v(vout) v(vio) v(xdut.xloops.vref)

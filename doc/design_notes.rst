@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first transistor-level PLAVR was
-built, with its cause and the fix. Figures are from schematic simulations
-at the corner named, made on the circuit as it stood before each fix, with
+built, with its cause and the fix. Figures are from simulations at the
+corner named, with the schematic core or, where the entry says so, the
+extracted core, made on the circuit as it stood before each fix, with
 ``signoff sim`` on the top level or with block decks that are not kept in
 the repository, so they cannot be rerun from this tree. Figures said to be
 from ``signoff run`` are from the CI run on a clean clone.
