@@ -1,0 +1,97 @@
+"""ngspice runner and raw-file reader on decks with known answers"""
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ngspice_run  # noqa: E402
+from ngspice_run import SimulationError  # noqa: E402
+
+
+def run_case(tmp_path, case, filetype):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (CASES / case).read_text().replace(".control", f".control\nset filetype={filetype}")
+    (tmp_path / case).write_text(deck)
+    print(f"running {case} with a {filetype} raw file")
+    return ngspice_run.run_deck(tmp_path / case, case)
+
+
+# Transient, real data
+@pytest.mark.parametrize("filetype", ["binary", "ascii"])
+def test_ramp(tmp_path, filetype):
+    run_case(tmp_path, "raw_ramp.sp", filetype)
+    vectors = ngspice_run.read_raw(tmp_path / "ramp.raw")
+    time = vectors["time"]
+    assert len(time) > 50
+    assert vectors["v(ramp)"] == pytest.approx(time * 1e3, abs=1e-9)
+    assert vectors["v(half)"] == pytest.approx(time * 500, abs=1e-9)
+
+
+# AC, complex data: the pole at 1 kHz gives 0.707 and -45 degrees there
+@pytest.mark.parametrize("filetype", ["binary", "ascii"])
+def test_rc_pole(tmp_path, filetype):
+    run_case(tmp_path, "raw_rc_ac.sp", filetype)
+    vectors = ngspice_run.read_raw(tmp_path / "rc.raw")
+    frequency = vectors["frequency"].real
+    out = ngspice_run.vector(vectors, "V(OUT)")
+    at = int(np.argmin(abs(frequency - 1e3)))
+    assert frequency[at] == pytest.approx(1e3, rel=1e-6)
+    assert abs(out[at]) == pytest.approx(2 ** -0.5, rel=1e-3)
+    assert np.degrees(np.angle(out[at])) == pytest.approx(-45, abs=0.1)
+    assert abs(out[0]) == pytest.approx(1, abs=1e-3)
+
+
+def test_garbled():
+    with pytest.raises(SimulationError):
+        ngspice_run.read_raw(CASES / "short_garbled.rawfile")
+
+
+def test_truncated(tmp_path):
+    data = (CASES / "short_garbled.rawfile").read_text().replace("\ttwo\n", "")
+    (tmp_path / "cut.raw").write_text(data)
+    with pytest.raises(SimulationError):
+        ngspice_run.read_raw(tmp_path / "cut.raw")
+
+
+def test_missing_raw(tmp_path):
+    with pytest.raises(OSError):
+        ngspice_run.read_raw(tmp_path / "none.raw")
+
+
+def test_missing_vector(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice_run.vector({"v(a)": np.zeros(2)}, "v(b)")
+
+
+# A deck with an error fails, whatever the exit code
+def test_error_in_log(tmp_path):
+    (tmp_path / "bad.sp").write_text("Unknown model\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        ngspice_run.run_deck(tmp_path / "bad.sp", "bad deck")
+
+
+def test_log_check():
+    ngspice_run.check_log("Note: all fine\nvout = 1.2\n", "clean")
+    with pytest.raises(SimulationError):
+        ngspice_run.check_log("doAnalyses: TRAN:  Timestep too small\n", "stalled")
+
+
+# The simulator wraps its decks in the header and netlist
+def test_simulator(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".param vdd=2\n")
+    netlist.write_text(".subckt halver in out\nr1 in out 1k\nr2 out 0 1k\n.ends\n")
+    simulator = ngspice_run.Simulator(header, netlist, tmp_path)
+    body = "vin in 0 {vdd}\nx1 in out halver\n.control\nop\nwrite half.raw\n.endc"
+    log, vectors = simulator.run("half", "halver", body, raw="half.raw")
+    assert vectors["v(out)"][0] == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(SimulationError):
+        simulator.run("none", "no raw", body.replace("write half.raw", ""), raw="none.raw")
