@@ -3,6 +3,7 @@
 
 * reference current from the rail
 xmpr pr pr vio vio sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel for mirror accuracy
+xcpr pr vio cap_cmim w=37u l=37u ; about 2 pF, keeps the released and h edges off the mirror gates
 xrr1 pr r1 vss rhigh w=0.5u l=120u ; 3 MOhm string sets about 0.6 uA
 xrr2 r1 r2 vss rhigh w=0.5u l=120u
 xrr3 r2 r3 vss rhigh w=0.5u l=120u

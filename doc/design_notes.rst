@@ -203,11 +203,18 @@ Self-heating limiter NaN in the transient start
    from the transient operating point stalled in the same way at every
    corner, so the drift bench takes a separate operating point at each of
    its twelve temperatures, and the regulation bench one for every
-   temperature, supply and load, each from its own start. The regulation
-   bench retakes a start that fails in this way at 1.1 us and then 0.9 us.
-   The static decks cannot retry, because any ngspice error voids a run:
-   a change to a cell can move the points where this happens, so every
-   static bench must be rerun at every corner after such a change.
+   temperature, supply and load, each from its own start. Both are command
+   benches that retake a start failing in this way at the next step of
+   1, 1.1, 0.9, 1.2, 0.8, 1.3 and 0.7 us. A plain deck cannot retry,
+   because any ngspice error voids a run, and every change to a cell moves
+   the points where this happens: with the pr capacitor of the next entries
+   one of twelve loop runs at ss_cold (0.1 Ohm, 10 mA) and the drift run at
+   ff_hot stalled. The single-point static decks (loop, bgloop, psrr,
+   noise) therefore run through ``scripts/started_deck.py``, which runs the
+   plain deck on signoff's header and netlist at its own 1.1 us step and
+   retakes a stalled start at the next step of the same list. The stalled
+   loop run then started at 1 us and gave 57.3 degrees worst at ss_cold,
+   as before.
 
 Regulation sample 2 at -40 C
    Sample 2 lost its running state (vref 0.09 V) only when the DC walk
@@ -293,21 +300,29 @@ Short edge stopped the solver
    opens over 1 us. The current limit then bounds the first peak at 60.7 to
    79.8 mA, against 95 mA with the 100 ns edge.
 
-Start-up node kicked above vio after a short (open)
-   In the same run at ff_hot and no load, pinj rises to 3.6008 V while vio
-   is 3.59998 V, about 17 us after the short releases, so the drain-source
-   voltage of xstartup.xmq reaches 3.601 V against the 3.6 V bound on any
-   terminal pair (``make short``, extracted core). At that moment vio is
-   still 3.580 V, so pinj sits 20 mV above the rail: it is held only by the
-   75 nA leaker xmlj, whose long gate couples the 50 mV step of pr at the
-   release into pinj, against the small gate capacitance of xmpid and xmpi
-   to vio. A 1 pF capacitor from pinj to vio was tried and brought the run
-   to 3.600 V worst with every other short row met, but the whole CI run on
-   that circuit lost two runs to the solver (the drift run at tt, with the
-   self-heating NaN of the transient start, and start-up sample 5 at
-   ss_cold, timestep too small on the detector npn13G2 at 60 us), so the
-   capacitor was taken out again and the bound stays listed in
-   ``signoff/pending``.
+Start-up node kicked above vio after a short
+   In the same run at ff_hot and no load, pinj rose to 3.6008 V while vio
+   was 3.5800 V, about 17 us after the short released, so the drain-source
+   voltage of xstartup.xmq reached 3.601 V against the 3.6 V bound on any
+   terminal pair (``make short``, extracted core). pinj is held only by the
+   75 nA leaker xmlj, and the release edges (released rising by 3.4 V, h
+   and c2 with it) couple through the long gates of xmpq, xmph and the
+   leakers into pr, which rose by 48 mV, and from pr through the gate of
+   xmlj into pinj. The first fix, 1 pF from pinj to vio, met the bound
+   (3.600 V), but the whole CI run on that circuit lost two runs to the
+   solver (the drift run at tt, with the self-heating NaN of the transient
+   start, and start-up sample 5 at ss_cold, timestep too small on the
+   detector npn13G2 at 60 us), so it was taken out. The second fix treats
+   the cause: 2 pF from pr to vio (xcpr) holds the mirror gates against
+   the release edges. pr now rises by 33 mV, pinj stays below vio
+   (3.59993 V at most, at 1.08 ms), and the largest terminal pair is
+   3.59998 V, the drain of xmvs at vio (``make short``, extracted core).
+   The capacitor adds about 6 us to the reference's response to a rail
+   step through the 3 MOhm string, which start-up does not notice. That
+   circuit again moved the solver's NaN into one run, the drift run at
+   ff_hot, so the drift bench is now a command bench like the regulation
+   bench, with one run for each temperature that retakes a stalled start
+   at the next step (``scripts/drift.py``).
 
 Far trim codes slow the function bench
    A trial fault that exchanged trim2 and trim3 at the divider (code 4 in

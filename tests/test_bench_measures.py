@@ -108,23 +108,6 @@ def test_undershoot(tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(19.8, rel=0.01)
 
 
-# reference drift, box method
-def test_box_drift(tmp_path):
-    figures, log = run_bench("drift", "standin_static.spice", tmp_path,
-                             rout=1e-3, hp_gain=0, vref_level=0.8)
-    assert "Error" not in log, log
-    temps = [-40 + 12.5 * k for k in range(11)] + [27]
-    mean_factor = 1 + 100e-6 * (sum(temps) / len(temps) - 27)
-    assert figures["tc_ppm"] == pytest.approx(100 / mean_factor, rel=1e-4)
-    assert figures["points"] == 12
-
-
-def test_drift_fails_without_core(tmp_path):
-    _, log = run_bench("drift", "standin_static.spice", tmp_path,
-                       rout=1e-3, hp_gain=0, vref_level=0.5)
-    assert "Error: bandgap core not running" in log
-
-
 # quiescent current and output
 def test_function(tmp_path):
     figures, _ = run_bench("function", "standin_static.spice", tmp_path,

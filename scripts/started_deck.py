@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Static bench with a retaken start"""
+import re
+import sys
+from pathlib import Path
+
+from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_START_FAILED, SimulationError, check_log,
+                         environment, run_deck)
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_INCLUDE = ".include cells/plavr.spice"
+START_LINE = re.compile(r"(?m)^optran 0 0 0 (\S+) (\S+) 0$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def start_steps(own):
+    """The deck's own step first, then the shared list."""
+    return [own] + [step for step in START_STEPS if abs(step - own) > 1e-12]
+
+
+def parse_step(text):
+    scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+    except (ValueError, IndexError):
+        raise SimulationError(f"start step {text!r} is not a number") from None
+
+
+def deck_for_step(deck, header, netlist, top_level, step):
+    """The bench deck on signoff's models and cells, with its start taken at this step."""
+    if deck.count(TOP_INCLUDE) != 1:
+        raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
+    starts = START_LINE.findall(deck)
+    if len(starts) != 1:
+        raise SimulationError("the deck must hold one 'optran 0 0 0 STEP STOP 0' line")
+    includes = f".include {header}\n.include {netlist}\n.include {top_level}"
+    deck = deck.replace(TOP_INCLUDE, includes)
+    return START_LINE.sub(lambda match: f"optran 0 0 0 {step:g} {match[2]} 0", deck)
+
+
+def figures(log):
+    """Every 'name = number' line that the deck printed; a name printed twice must agree."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match[1], float(match[2])
+        if name in found and found[name] != value:
+            raise SimulationError(f"{name} printed as {found[name]:g} and as {value:g}")
+        found[name] = value
+    if not found:
+        raise SimulationError("the deck printed no figure")
+    return found
+
+
+def run(bench_path, header, netlist, folder, top_level):
+    deck = Path(bench_path).read_text()
+    starts = START_LINE.findall(deck)
+    if len(starts) != 1:
+        raise SimulationError(f"{bench_path} must hold one 'optran 0 0 0 STEP STOP 0' line")
+    name = Path(bench_path).stem
+    deck_path = Path(folder) / f"{name}.sp"
+    for step in start_steps(parse_step(starts[0][0])):
+        deck_path.write_text(deck_for_step(deck, header, netlist, top_level, step))
+        print(f"{name}: start at {step * 1e6:g} us steps", flush=True)
+        try:
+            log = run_deck(deck_path, f"{name} with {step * 1e6:g} us start steps")
+            check_log(log, name, OTHER_START)
+            return figures(log)
+        except SimulationError as error:
+            log_path = deck_path.with_suffix(".log")
+            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+            if not TRANSIENT_START_FAILED.search(text):
+                raise
+            print(f"{name}: the start stalled ({error}); taking it again", flush=True)
+    raise SimulationError(f"{name}: the start stalled at every step")
+
+
+def main(bench):
+    header, netlist, folder = environment()
+    values = run(ROOT / "benches" / f"{bench}.sp", header, netlist, folder, ROOT / "cells" / "plavr.spice")
+    for name, value in values.items():
+        print(f"{name} = {value:.7g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: started_deck.py BENCH")
+    try:
+        main(sys.argv[1])
+    except (SimulationError, OSError) as error:
+        print(f"started_deck: {error}", file=sys.stderr)
+        sys.exit(1)

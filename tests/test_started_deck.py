@@ -1,0 +1,135 @@
+"""Static bench runner with a retaken start"""
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import started_deck  # noqa: E402
+from ngspice_run import SimulationError  # noqa: E402
+
+DECK = "Title\n.include cells/plavr.spice\n.control\noptran 0 0 0 1.1u 3m 0\nop\n.endc\n.end\n"
+
+
+def write_header(tmp_path, **params):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n" + "".join(f".param {name}={value}\n" for name, value in params.items()))
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* no cells beside the stand-in\n")
+    return header, netlist
+
+
+# A stand-in with 60 dB at DC and a high-pass path near 100 kHz
+def test_psrr_standin(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header, netlist = write_header(tmp_path, vdd=3.3, esr=0.01, rout=1e-3, hp_gain=1, vref_level=0.8)
+    print("running the psrr deck on the stand-in")
+    values = started_deck.run(ROOT / "benches" / "psrr.sp", header, netlist, tmp_path,
+                              CASES / "standin_static.spice")
+    assert values["dc_db"] == pytest.approx(60.0, abs=0.1)
+    assert values["f100k_db"] == pytest.approx(-20 * math.log10(abs(0.001 + 0.01j / (1 + 0.01j))),
+                                               abs=0.2)
+
+
+def test_psrr_standin_dead_core(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header, netlist = write_header(tmp_path, vdd=3.3, esr=0.01, rout=1e-3, hp_gain=1, vref_level=0.5)
+    with pytest.raises(SimulationError):
+        started_deck.run(ROOT / "benches" / "psrr.sp", header, netlist, tmp_path, CASES / "standin_static.spice")
+
+
+# A stalled start is taken again at the next step, another failure is not
+def fake_runs(monkeypatch, outcomes):
+    steps = []
+
+    def run_deck(deck_path, what):
+        text = deck_path.read_text()
+        steps.append(started_deck.START_LINE.search(text)[1])
+        log, failed = outcomes[len(steps) - 1]
+        deck_path.with_suffix(".log").write_text(log)
+        if failed:
+            raise SimulationError(f"{what} failed")
+        return log
+
+    monkeypatch.setattr(started_deck, "run_deck", run_deck)
+    return steps
+
+
+def test_retry_after_stall(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    steps = fake_runs(monkeypatch, [("Error: Transient op failed, timestep too small\n", True),
+                                    ("pm_deg = 5.7e+01\n", False)])
+    values = started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+    assert values == {"pm_deg": 57.0}
+    assert steps == ["1.1e-06", "1e-06"]
+
+
+def test_no_retry_after_other_error(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    steps = fake_runs(monkeypatch, [("Error: bandgap core not running\n", True), ("pm_deg = 57\n", False)])
+    with pytest.raises(SimulationError):
+        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+    assert len(steps) == 1
+
+
+def test_stall_at_every_step(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    count = len(started_deck.start_steps(1.1e-6))
+    fake_runs(monkeypatch, [("Transient op failed\n", True)] * count)
+    with pytest.raises(SimulationError, match="every step"):
+        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+
+
+def test_newton_start_fails(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    fake_runs(monkeypatch, [("starting gmin stepping\npm_deg = 57\n", False)])
+    with pytest.raises(SimulationError):
+        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+
+
+# Deck editing
+def test_deck_for_step():
+    text = started_deck.deck_for_step(DECK, "/h.spice", "/n.spice", "/t.spice", 0.9e-6)
+    assert ".include /h.spice\n.include /n.spice\n.include /t.spice" in text
+    assert "optran 0 0 0 9e-07 3m 0" in text
+    assert "cells/plavr.spice" not in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".include cells/plavr.spice\n", ""),
+                                  DECK.replace("optran 0 0 0 1.1u 3m 0\n", ""),
+                                  DECK.replace("op\n", "optran 0 0 0 1u 3m 0\n")])
+def test_deck_without_its_lines(deck):
+    with pytest.raises(SimulationError):
+        started_deck.deck_for_step(deck, "h", "n", "t", 1e-6)
+
+
+def test_steps():
+    assert started_deck.start_steps(1.1e-6)[:3] == [1.1e-6, 1e-6, 0.9e-6]
+    assert len(started_deck.start_steps(1.1e-6)) == len(set(started_deck.start_steps(1.1e-6)))
+    assert started_deck.parse_step("1.1u") == pytest.approx(1.1e-6)
+    assert started_deck.parse_step("100n") == pytest.approx(1e-7)
+    with pytest.raises(SimulationError):
+        started_deck.parse_step("fast")
+
+
+# Figures from the log
+def test_figures():
+    log = "No. of Data Rows : 1\nugf_hz              =  1.234e+05\npm_deg = 5.73e+01\nvref_v = .8\n"
+    assert started_deck.figures(log) == {"ugf_hz": 1.234e5, "pm_deg": 57.3, "vref_v": 0.8}
+
+
+def test_figures_disagree():
+    with pytest.raises(SimulationError):
+        started_deck.figures("pm_deg = 57\npm_deg = 58\n")
+
+
+def test_no_figures():
+    with pytest.raises(SimulationError):
+        started_deck.figures("pm_deg = nan\nnothing here\n")
