@@ -6,6 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from ngspice_run import SimulationError, read_raw  # noqa: E402
+
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("d", "g", "s", "b")
 BAND = 0.02
@@ -16,55 +20,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_raw(path):
-    """Return the vectors of an ngspice transient rawfile, binary or ascii, by lower-case name."""
-    data = Path(path).read_bytes()
-    names = []
-    points = count = None
-    offset = 0
-    while True:
-        end = data.find(b"\n", offset)
-        if end < 0:
-            raise MeasureError(f"{path}: no data section")
-        line = data[offset:end].decode("ascii", "replace").strip()
-        offset = end + 1
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Flags:") and "complex" in line:
-            raise MeasureError(f"{path}: complex data, not a transient")
-        elif line == "Variables:":
-            if count is None:
-                raise MeasureError(f"{path}: variables before their count")
-            for _ in range(count):
-                end = data.find(b"\n", offset)
-                fields = data[offset:end].decode("ascii", "replace").split()
-                offset = end + 1
-                if len(fields) < 3:
-                    raise MeasureError(f"{path}: garbled variable line")
-                names.append(fields[1].lower())
-        elif line in ("Binary:", "Values:"):
-            break
-    if not names or points is None:
-        raise MeasureError(f"{path}: header lacks variables or points")
-
-    # read the data block
-    if line == "Binary:":
-        values = np.frombuffer(data, dtype="<f8", offset=offset)
-        if values.size < points * count:
-            raise MeasureError(f"{path}: {values.size} values, {points * count} expected")
-        table = values[:points * count].reshape(points, count)
-    else:
-        tokens = data[offset:].decode("ascii", "replace").split()
-        try:
-            numbers = [float(token) for position, token in enumerate(tokens) if position % (count + 1)]
-        except ValueError as error:
-            raise MeasureError(f"{path}: garbled value ({error})") from None
-        if len(numbers) < points * count:
-            raise MeasureError(f"{path}: {len(numbers)} values, {points * count} expected")
-        table = np.array(numbers[:points * count]).reshape(points, count)
-    return {name: table[:, index] for index, name in enumerate(names)}
+def read_transient(path):
+    """Vectors of an ngspice transient raw file, binary or ascii, by lower-case name."""
+    try:
+        vectors = read_raw(path)
+    except SimulationError as error:
+        raise MeasureError(str(error)) from None
+    if "time" not in vectors or np.iscomplexobj(vectors["time"]):
+        raise MeasureError(f"{path}: not a transient")
+    return vectors
 
 
 def read_subcircuits(text):
@@ -208,7 +172,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / 'short.raw'}")
     try:
-        vectors = read_raw(folder / "short.raw")
+        vectors = read_transient(folder / "short.raw")
         netlist = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
         devices = hv_devices(netlist)
         print(f"scanning {len(devices)} sg13_hv devices")

@@ -28,7 +28,7 @@ def ramp_raw(tmp_path, filetype):
     (tmp_path / "ramp.sp").write_text(deck)
     print(f"running raw_ramp.sp with a {filetype} rawfile")
     subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
-    return short_stress.read_raw(tmp_path / "ramp.raw")
+    return short_stress.read_transient(tmp_path / "ramp.raw")
 
 
 # rawfile reader
@@ -43,19 +43,28 @@ def test_raw_ramp(tmp_path, filetype):
 
 def test_raw_garbled():
     with pytest.raises(MeasureError):
-        short_stress.read_raw(CASES / "short_garbled.rawfile")
+        short_stress.read_transient(CASES / "short_garbled.rawfile")
 
 
 def test_raw_truncated(tmp_path):
     data = (CASES / "short_garbled.rawfile").read_text().replace("\ttwo\n", "")
     (tmp_path / "cut.raw").write_text(data)
     with pytest.raises(MeasureError):
-        short_stress.read_raw(tmp_path / "cut.raw")
+        short_stress.read_transient(tmp_path / "cut.raw")
 
 
 def test_raw_missing(tmp_path):
     with pytest.raises(OSError):
-        short_stress.read_raw(tmp_path / "none.raw")
+        short_stress.read_transient(tmp_path / "none.raw")
+
+
+def test_raw_not_transient(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(CASES / "raw_rc_ac.sp", tmp_path / "rc.sp")
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
+    with pytest.raises(MeasureError, match="not a transient"):
+        short_stress.read_transient(tmp_path / "rc.raw")
 
 
 # hierarchy scan
