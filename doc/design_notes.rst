@@ -332,6 +332,49 @@ Half a unit for exactly 1.5 x VREF
    A ratio of exactly 1.5 needs 187.5 units. Two units in parallel make the
    half unit, so the string uses one segment size throughout.
 
+PSRR model
+----------
+
+The model bench (``scripts/model_bench.py``) cuts the blocks out of the top
+level, holds every net they share with the rest at the running level of
+the whole regulator at 10 mA, and fits the model's parameters to their AC
+curves. The figures below are from ``signoff sim signoff/plavr.toml model``
+at the corner named, with the extracted core, unless an entry names a hand
+run.
+
+Reference pulled by vio
+   A first model with no reference path, in hand-run block decks, gave
+   78.2 dB of DC rejection at tt against 70.6 dB from the psrr bench. The
+   reference run (core, bandgap amplifier, filter, start-up and bias, with
+   vout and vio held) shows vref moving by 107 ppm of vio, and a copy in
+   which only the start-up's vio is held still shows none. The error
+   amplifier's gain of 1097 turns this into 0.118 of vio at the pass gate,
+   more than the 0.083 that the gate path itself misses at DC, so the
+   start-up's coupling into the core sets the DC rejection. vref moves by only 0.0138 of vout. The model
+   carries both pulls, and its DC figure then lies within 0.5 dB of the
+   psrr runs at tt (70.8 against 71.3 dB).
+
+Unity-gain frequency of the ea node from the gain fit
+   Taken from the fitted gain as A0 x fp1 x fp2 / fz (42.6 MHz at tt), the
+   ea node's unity-gain frequency put the share of vio that ea misses
+   0.8 dB low at 100 kHz on the amplifier run's curves. The supply curve
+   sees about 12% more capacitance at ea than the gain's pole implies, and
+   a fit of the gain with a third pole gives the same 43 MHz. Below about
+   30 kHz the lag node's own capacitance adds to that of ea as well. The model now fits the
+   unity-gain frequency to the supply curve of the amplifier run itself
+   (36.6 MHz at tt, 0.47 dB from the curve at 100 kHz).
+
+Transient start and DC rejection
+   The model's DC figures come from Newton solutions of the blocks at the
+   running levels, so they do not move with the start's time step as the
+   transistors' do (67.0 dB from the model at ff_hot, against 77.3 and
+   67.4 dB from the two regulator runs at 10 mOhm and 0.5 Ohm). The row
+   model_psrr compares the figures at 100 kHz only, where the start's step
+   moves little (48.37 dB from the psrr bench with 1.1 us steps and
+   48.36 dB from the model bench's run with 1 us steps, tt, 10 mOhm). The
+   model's largest error there is 0.45 dB at tt, 0.13 dB at ss_cold and
+   0.23 dB at ff_hot.
+
 Layout of the bandgap core
 --------------------------
 
