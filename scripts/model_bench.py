@@ -114,7 +114,8 @@ def main():
         figures[name] = getattr(parameters, parameter) * scale
     figures.update(checks)
 
-    # Error budget and noise figures join here, from simulator and parameters
+    # Add the error budget and noise figures here, from scripts/model_references.py:
+    # reference_figures(simulator) and noise_figures(simulator, parameters)
 
     print_figures(figures)
 

@@ -94,8 +94,9 @@ def test_filter_and_reference_recovered():
     assert values["filter_gain"] == pytest.approx(p.filter_gain, rel=1e-6)
     assert values["filter_pole_hz"] == pytest.approx(p.filter_pole_hz, rel=1e-6)
 
+    vio_vref = 1.07e-4 / (1 + 1j * FREQUENCY / 2e5)
     values, checks = blocks.reference(FREQUENCY, np.full(FREQUENCY.shape, 0.0138 + 0j),
-                                      np.full(FREQUENCY.shape, -1e-8 + 0j), 1.07e-4 / (1 + 1j * FREQUENCY / 2e5), 8.07e3)
+                                      np.full(FREQUENCY.shape, -1e-8 + 0j), vio_vref, 8.07e3)
     assert values["reference_vout_gain"] == pytest.approx(0.0138)
     assert values["reference_supply_gain"] == pytest.approx(1.07e-4, rel=1e-6)
     assert values["reference_load"] == pytest.approx(1e-8)
