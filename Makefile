@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/plavr.toml
 CORE_CONFIG := signoff/bandgap_core.toml
 CORE_GDS := build/layout/bandgap_core.gds
-BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
+BENCHES := function startup loop bgloop psrr loadstep drift noise regulation model
 
 .PHONY: all table test pytest signoff netlists layout layout-rules plots clean short crossings
 
