@@ -336,6 +336,16 @@ Far trim codes slow the function bench
    46.8 dB of DC rejection). Start-up at codes far from 8 is not yet run by
    any bench.
 
+Lag capacitor returned to ground
+   The fault that the model must see returns the lag capacitor of the error
+   amplifier to vss instead of vio. The transistors' rejection at 100 kHz
+   and 10 mA then falls from 48.4 to 32.7 dB at tt, which still holds the
+   25 dB limit of psrr_100k, while the model, whose ea node follows vio
+   through the lag network, predicts 50.4 dB. The model row fails with an
+   error of 17.7 dB (``signoff sim signoff/plavr.toml model --corner tt``
+   on a patched copy, extracted core), so the fault is aimed at the model
+   bench (lag_to_ground in ``signoff/plavr.toml``).
+
 Divider
 -------
 

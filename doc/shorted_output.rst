@@ -26,13 +26,13 @@ Results
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
 | Run                   | Peak VIO current (mA) | Settled VIO current (mA) | Pass VSG (V) | Largest hv VGS (V) | Largest hv pair (V) | Recovery to 2% (us) | Peak after release (V) |
 +=======================+=======================+==========================+==============+====================+=====================+=====================+========================+
-| ff_hot iload=0        | 77.37                 | 47.18                    | 2.375        | 2.544              | 3.601               | 50.14               | 1.207                  |
+| ff_hot iload=0        | 75.65                 | 47.18                    | 2.376        | 2.543              | 3.6                 | 50.16               | 1.207                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot iload=0.01     | 79.82                 | 47.18                    | 2.383        | 2.383              | 3.6                 | 62.42               | 1.198                  |
+| ff_hot iload=0.01     | 77.87                 | 47.18                    | 2.384        | 2.384              | 3.595               | 62.52               | 1.198                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot_low iload=0    | 60.7                  | 41.73                    | 1.943        | 1.943              | 2.703               | 56.14               | 1.206                  |
+| ff_hot_low iload=0    | 60.22                 | 41.73                    | 1.943        | 1.943              | 2.7                 | 56.36               | 1.206                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
-| ff_hot_low iload=0.01 | 62.26                 | 41.73                    | 1.955        | 1.955              | 2.705               | 68.11               | 1.198                  |
+| ff_hot_low iload=0.01 | 61.81                 | 41.73                    | 1.955        | 1.955              | 2.696               | 68.13               | 1.198                  |
 +-----------------------+-----------------------+--------------------------+--------------+--------------------+---------------------+---------------------+------------------------+
 
 Verdicts
@@ -43,17 +43,17 @@ Verdicts
 +=================================================================+=========================+=======+===================+=====================================+
 | VIO current at the end of a 200 us hard short                   | at least 20, at most 60 | 47.18 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest pass device VSG, before, during and after the short     | at most 3               | 2.383 | ff_hot iload=0.01 | met on the schematic                |
+| Largest pass device VSG, before, during and after the short     | at most 3               | 2.384 | ff_hot iload=0.01 | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest gate-source voltage of any sg13_hv device               | at most 3.3             | 2.544 | ff_hot iload=0    | met on the schematic                |
+| Largest gate-source voltage of any sg13_hv device               | at most 3.3             | 2.543 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Largest voltage between any two terminals of any sg13_hv device | at most 3.6             | 3.601 | ff_hot iload=0    | missed on the schematic             |
+| Largest voltage between any two terminals of any sg13_hv device | at most 3.6             | 3.6   | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
 | Peak output after the release, 5% above nominal at most         | at most 1.26            | 1.207 | ff_hot iload=0    | met on the schematic                |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Peak VIO current during the short, reported                     | no limit                | 77.37 | ff_hot iload=0    | measured on the schematic (stretch) |
+| Peak VIO current during the short, reported                     | no limit                | 75.65 | ff_hot iload=0    | measured on the schematic (stretch) |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
-| Time from the release to the output staying within 2%, reported | no limit                | 50.14 | ff_hot iload=0    | measured on the schematic (stretch) |
+| Time from the release to the output staying within 2%, reported | no limit                | 50.16 | ff_hot iload=0    | measured on the schematic (stretch) |
 +-----------------------------------------------------------------+-------------------------+-------+-------------------+-------------------------------------+
 
 Worst devices
@@ -62,11 +62,11 @@ Worst devices
 +-----------------------+------------------------------+-------------------------------+
 | Run                   | Largest pair                 | Largest VGS                   |
 +=======================+==============================+===============================+
-| ff_hot_iload_0        | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xstartup.xmcs gs  |
+| ff_hot_iload_0        | xdut.xloops.xstartup.xmvs db | xdut.xloops.xstartup.xmcs gs  |
 +-----------------------+------------------------------+-------------------------------+
-| ff_hot_iload_0.01     | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xlimit.xmsense gs |
+| ff_hot_iload_0.01     | xdut.xloops.xstartup.xmvs db | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+
-| ff_hot_low_iload_0    | xdut.xloops.xstartup.xmq ds  | xdut.xloops.xlimit.xmsense gs |
+| ff_hot_low_iload_0    | xdut.xloops.xstartup.xmvs db | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+
 | ff_hot_low_iload_0.01 | xdut.xloops.xstartup.xmpq ds | xdut.xloops.xlimit.xmsense gs |
 +-----------------------+------------------------------+-------------------------------+
