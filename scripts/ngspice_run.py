@@ -176,10 +176,10 @@ class Simulator:
             raise SimulationError(f"{title} wrote no {raw_path.name}")
         return log, read_raw(raw_path)
 
-    def run_started(self, name, title, body, raw=None):
+    def run_started(self, name, title, body, raw=None, start_time=START_TIME):
         """Run a deck whose control block holds '{start}' for its optran line, retaking a stalled start."""
         for step in START_STEPS:
-            start = f"optran 0 0 0 {step:g} {START_TIME:g} 0"
+            start = f"optran 0 0 0 {step:g} {start_time:g} 0"
             try:
                 log, vectors = self.run(name, title, body.replace("{start}", start), raw)
                 check_log(log, title, OTHER_START)

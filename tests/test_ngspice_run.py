@@ -95,3 +95,18 @@ def test_simulator(tmp_path):
     assert vectors["v(out)"][0] == pytest.approx(1.0, rel=1e-9)
     with pytest.raises(SimulationError):
         simulator.run("none", "no raw", body.replace("write half.raw", ""), raw="none.raw")
+
+
+# A started deck gets its optran line, with the start time asked for
+def test_run_started(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".param vdd=2\n")
+    netlist.write_text(".subckt halver in out\nr1 in out 1k\nr2 out 0 1k\nc1 out 0 1n\n.ends\n")
+    simulator = ngspice_run.Simulator(header, netlist, tmp_path)
+    body = "vin in 0 {vdd}\nx1 in out halver\n.control\n{start}\nop\nwrite started.raw\n.endc"
+    log, vectors = simulator.run_started("started", "started halver", body, raw="started.raw", start_time=1e-4)
+    assert "optran 0 0 0 1e-06 0.0001 0" in (tmp_path / "started.sp").read_text()
+    assert vectors["v(out)"][0] == pytest.approx(1.0, rel=1e-6)

@@ -1,0 +1,552 @@
+"""Block runs behind the error budget and the noise model"""
+import math
+import os
+import re
+import sys
+import weakref
+from functools import cached_property
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "scripts"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+from model import budget, noise  # noqa: E402
+from model.trim import TARGET_V  # noqa: E402
+from ngspice_run import SimulationError, Simulator, read_raw  # noqa: E402
+
+TOP_LEVEL = ROOT / "cells" / "plavr.spice"
+
+# Running point of the whole regulator, default code
+RUNNING_LOAD = 10e-3
+BANDGAP_MIN = 0.6
+
+# With vout held, the reference blocks settle well inside 1 ms of their start
+# (the same vref to 0.1 uV as after 3 ms at tt, ss_cold and ff_hot), so their
+# starts are cut to that and cost a third of the whole regulator's.
+BLOCK_START_TIME = 1e-3
+
+# Temperatures of the block runs; the corner's own is added
+REFERENCE_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
+SWEEP_TEMPS = (budget.TEMP_RANGE[0], budget.TRIM_TEMP, budget.TEMP_RANGE[1])
+
+MISMATCH_SEEDS = tuple(range(1, 9))
+LOW_FREQUENCY = 1.0
+NOISE_SWEEP = "dec 20 10 100k"
+
+# Holds the error amplifier output at its running level through inn
+SERVO_GAIN = 100
+
+# Whole-regulator nets whose levels feed the block runs
+LEVELS = {
+    "vio": "v(vio)",
+    "vout": "v(vout)",
+    "ea": "v(xdut.ea)",
+    "gate": "v(xdut.gate)",
+    **{net: f"v(xdut.xloops.{net})"
+       for net in ("vref", "vref_f", "fb", "va", "vb", "icopy", "tail", "buf", "pgate", "lag", "vpre", "preset")},
+}
+
+# Block of each top-level instance in the noise runs
+BLOCKS = {"xcore": "bandgap_core", "xbgamp": "bandgap_amp", "xfilter": "ref_filter", "xstartup": "startup",
+          "xbias": "bias", "xamp": "error_amp", "xdivider": "divider"}
+WIRING = "wiring"
+
+# Per-device noise must add up to the total within this share
+NOISE_SUM_TOLERANCE = 0.01
+
+# Model libraries whose corner sections have mismatch twins
+MOS_LIBRARIES = ("cornerMOSlv", "cornerMOShv")
+REFERENCE_LIBRARIES = MOS_LIBRARIES + ("cornerHBT", "cornerRES")
+SEED_OPTION = re.compile(r"^([ \t]*\.options?\b.*?\bseed\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+# Corner and headers
+
+def header_number(text, pattern, what):
+    match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        return None
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SimulationError(f"header {what} {match.group(1)!r} is not a number") from None
+
+
+def corner(header_path):
+    """Supply and temperature of the corner, from the header or else signoff's environment."""
+    text = Path(header_path).read_text()
+    vdd = header_number(text, r"^\s*\.param\b.*?\bvdd\s*=\s*([^\s{}]+)", "vdd")
+    temp = header_number(text, r"^\s*\.temp\s+(\S+)", "temperature")
+    if vdd is None and os.environ.get("SIGNOFF_VDD"):
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    if temp is None and os.environ.get("SIGNOFF_TEMP"):
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    if vdd is None or temp is None:
+        raise SimulationError(f"{header_path} gives no {'supply' if vdd is None else 'temperature'}")
+    return vdd, temp
+
+
+def mismatch_header(text, seed, libraries=MOS_LIBRARIES):
+    """The header with the corner sections of the libraries swapped for their mismatch twins, at a fixed seed."""
+    for library in libraries:
+        section = re.compile(rf"^([ \t]*\.lib\s+\S*\b{library}\.lib\s+)(\w+?)(?:_mismatch)?[ \t]*$",
+                             re.IGNORECASE | re.MULTILINE)
+        text, count = section.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+        if count == 0:
+            raise SimulationError(f"header loads no {library} section to take mismatch from")
+    text, count = SEED_OPTION.subn(lambda match: f"{match.group(1)}{seed}", text)
+    if count == 0:
+        text = text.rstrip("\n") + f"\n.option seed={seed}\n"
+    return text
+
+
+# Raw files
+
+def one_value(vectors, name, what, kind=float):
+    if name not in vectors:
+        raise SimulationError(f"{what} lacks {name}")
+    value = vectors[name]
+    if value.size != 1:
+        raise SimulationError(f"{what}: {name} holds {value.size} points, not one")
+    value = complex(value[0]) if kind is complex else float(np.real(value[0]))
+    if not np.isfinite(value):
+        raise SimulationError(f"{what}: {name} is not finite")
+    return value
+
+
+def read_fresh(path):
+    """Vectors of a raw file that this run wrote, or raise."""
+    if not path.is_file():
+        raise SimulationError(f"run wrote no {path.name}")
+    return read_raw(path)
+
+
+def device_totals(vectors):
+    """Per-device noise densities of a noise plot, without their component parts."""
+    names = {name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {}
+    for name in names:
+        cuts = [match.start() for match in re.finditer("_", name)][1:]
+        if not any(name[:cut] in names for cut in cuts):
+            totals[name] = np.abs(vectors[name])
+    return totals
+
+
+def block_densities(vectors, what):
+    """Output noise density of each block, from the per-device densities of a noise plot."""
+    total = np.abs(vectors.get("onoise_spectrum", np.array([])))
+    devices = device_totals(vectors)
+    if not total.size or not devices:
+        raise SimulationError(f"{what} holds no per-device noise")
+    power = {}
+    for name, density in devices.items():
+        parts = name[len("onoise_"):].split(".")
+        block = BLOCKS.get(parts[1], WIRING) if len(parts) > 2 else WIRING
+        power[block] = power.get(block, 0) + density ** 2
+
+    # The parts must add up to the total at every frequency
+    summed = sum(power.values())
+    if np.any(abs(summed - total ** 2) > NOISE_SUM_TOLERANCE * total ** 2):
+        raise SimulationError(f"{what}: per-device noise does not add up to the total")
+    return {block: np.sqrt(value) for block, value in power.items()}
+
+
+def line_and_load(line, impedance, load):
+    """DC PSRR in dB and output resistance, from the line gain and the output impedance beside a load resistor."""
+    line, impedance = abs(line), abs(impedance)
+    if not 0 < line < 0.1:
+        raise SimulationError(f"line gain {line:.4g} is not that of a regulating loop")
+    if not 0 < impedance < load / 2:
+        raise SimulationError(f"output impedance {impedance:.4g} Ohm is not that of a regulating loop")
+    return -20 * math.log10(line), 1 / (1 / impedance - 1 / load)
+
+
+def servo_offset(vectors, ea_level, what):
+    """Offset inp - inn of the amplifier that the servo holds at its running output level."""
+    ea = one_value(vectors, "v(ea)", what)
+    if abs(ea - ea_level) > 0.01:
+        raise SimulationError(f"{what}: servo left ea at {ea:.4f} V, not {ea_level:.4f} V")
+    return one_value(vectors, "v(inp)", what) - one_value(vectors, "v(inn)", what)
+
+
+def noise_frequency(vectors, what):
+    if "frequency" not in vectors:
+        raise SimulationError(f"{what} lacks frequency")
+    return np.real(vectors["frequency"])
+
+
+# Runs
+
+class BlockRuns:
+    """The block runs of one corner, each made once when first needed."""
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+        self.folder = Path(simulator.folder)
+        self.vdd, self.temp = corner(simulator.header)
+        self.top_level = "" if simulator.top_level else f".include {TOP_LEVEL}"
+
+    def clear(self, name):
+        """Remove the raw files that an earlier run of a deck left."""
+        for stale in self.folder.glob(f"{name}_*.raw"):
+            stale.unlink()
+
+    @cached_property
+    def sweep_temps(self):
+        return tuple(sorted(set(SWEEP_TEMPS) | {self.temp}))
+
+    @cached_property
+    def temps(self):
+        return tuple(sorted(set(REFERENCE_TEMPS) | {self.temp}))
+
+    @cached_property
+    def levels(self):
+        """Net levels of the whole regulator at 10 mA, with its line gain and output resistance at 1 Hz."""
+        print(f"model: whole regulator at {RUNNING_LOAD * 1e3:g} mA, {self.vdd:g} V, {self.temp:g} C", flush=True)
+        load = TARGET_V / RUNNING_LOAD
+        body = f"""
+{self.top_level}
+vsupply supply 0 dc {self.vdd:g} ac 1
+rsupply supply vio 0.5
+
+* default trim code 8, pins through 10 kOhm
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 0 10k
+rtrim3 trim3 vout 10k
+
+* output capacitor and load, and a probe for the output resistance
+cout vout esr 1u
+resr esr 0 0.1
+rload vout 0 {load:g}
+iprobe vout 0 dc 0 ac 0
+
+xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+
+.control
+set num_threads=1
+{{start}}
+op
+write levels_op.raw {' '.join(LEVELS.values())}
+
+* Take line gain and output resistance at 1 Hz, where the psrr bench reads its
+* DC figure. A tf analysis would not start from the transient, and lands in
+* another state of the start-up circuit.
+ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
+write levels_line.raw v(vout)
+alter @vsupply[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
+write levels_load.raw v(vout)
+.endc
+"""
+        self.clear("levels")
+        log, vectors = self.simulator.run_started("levels", "Whole regulator at its running point", body,
+                                                  raw="levels_op.raw")
+        levels = {net: one_value(vectors, probe, "running point") for net, probe in LEVELS.items()}
+        if not levels["vref"] > BANDGAP_MIN:
+            raise SimulationError(f"bandgap current absent at the running point: vref = {levels['vref']:.4g} V")
+
+        line = one_value(read_fresh(self.folder / "levels_line.raw"), "v(vout)", "line run", complex)
+        impedance = one_value(read_fresh(self.folder / "levels_load.raw"), "v(vout)", "load run", complex)
+        levels["psrr_dc_db"], levels["output_resistance"] = line_and_load(line, impedance, load)
+        return levels
+
+    def reference_body(self, control):
+        levels = self.levels
+        return f"""
+vvout vout 0 dc {levels['vout']:.9g} ac 1
+vvio vio 0 dc {self.vdd:g}
+
+xcore vout gate va vb vref copy 0 bandgap_core
+xbgamp vout va vb gate 0 bandgap_amp
+xfilter vref vpre preset vref_f 0 ref_filter
+xstartup vio vout va gate vpre lag tail buf preset pgate 0 startup
+
+* copy current into the bias mirror, whose outputs sit at their running levels
+vcopy copy icopy dc 0
+xbias vio icopy tail buf 0 bias
+vtail tail 0 dc {levels['tail']:.9g}
+vbuf buf 0 dc {levels['buf']:.9g}
+vlag lag 0 dc {levels['lag']:.9g}
+vpgate pgate 0 dc {levels['pgate']:.9g}
+
+* wire loads as in the top level
+xwgate gate 0 cparasitic c=15f
+xwva va 0 cparasitic c=5f
+xwvref vref 0 cparasitic c=5f
+xwvreff vref_f 0 cparasitic c=8f
+xwicopy icopy 0 cparasitic c=10f
+xwvpre vpre 0 cparasitic c=8f
+xwpreset preset 0 cparasitic c=8f
+
+.control
+set num_threads=1
+{control}
+.endc
+"""
+
+    @staticmethod
+    def running_vref(vectors, what):
+        vref = one_value(vectors, "v(vref)", what)
+        if not vref > BANDGAP_MIN:
+            raise SimulationError(f"bandgap current absent in the {what}: vref = {vref:.4g} V")
+        return vref
+
+    @cached_property
+    def reference(self):
+        """Reference with its amplifier, filter and start-up from vout: noise at the corner, level at each temperature.
+
+        Every temperature is a run of its own from its own start, so a stalled
+        start is taken again for that temperature alone.
+        """
+        print(f"model: reference noise, then its level at {len(self.temps)} temperatures", flush=True)
+        control = f"{{start}}\nnoise v(vref_f) vvout {NOISE_SWEEP} 1\nsetplot noise1\nwrite reference_noise.raw"
+        log, vectors = self.simulator.run_started("reference_noise", "Reference noise", self.reference_body(control),
+                                                  raw="reference_noise.raw", start_time=BLOCK_START_TIME)
+        result = {"frequency": noise_frequency(vectors, "reference noise"),
+                  "noise": block_densities(vectors, "reference noise"), "drift": {}}
+
+        for temp in self.temps:
+            name = f"reference_{temp:+g}C"
+            what = f"reference at {temp:g} C"
+            control = f"option temp={temp:g}\n{{start}}\nop\nwrite {name}.raw v(vref) i(vcopy)"
+            log, vectors = self.simulator.run_started(name, f"Reference at {temp:g} C", self.reference_body(control),
+                                                      raw=f"{name}.raw", start_time=BLOCK_START_TIME)
+            vref = self.running_vref(vectors, what)
+            copy = one_value(vectors, "i(vcopy)", what)
+            if not copy > 0:
+                raise SimulationError(f"no copy current in the {what}")
+            result["drift"][temp] = {"vref": vref, "copy": copy}
+        return result
+
+    @cached_property
+    def reference_samples(self):
+        """Reference levels over the sweep temperatures for each mismatch seed, every library with its mismatch."""
+        print(f"model: reference at {len(MISMATCH_SEEDS)} mismatch seeds", flush=True)
+        header = Path(self.simulator.header).read_text()
+        samples = []
+        for seed in MISMATCH_SEEDS:
+            name = f"reference_seed{seed}"
+            header_path = self.folder / f"{name}_header.spice"
+            header_path.write_text(mismatch_header(header, seed, REFERENCE_LIBRARIES))
+            simulator = Simulator(header_path, self.simulator.netlist, self.folder, self.simulator.top_level)
+            points = "\n".join(f"option temp={temp:g}\nop\nwrite {name}_{index}.raw v(vref)"
+                               for index, temp in enumerate(self.sweep_temps))
+            self.clear(name)
+            simulator.run_started(name, f"Reference, seed {seed}", self.reference_body(f"{{start}}\n{points}"),
+                                  start_time=BLOCK_START_TIME)
+            samples.append({temp: self.running_vref(read_fresh(self.folder / f"{name}_{index}.raw"),
+                                                    f"reference at {temp:g} C, seed {seed}")
+                            for index, temp in enumerate(self.sweep_temps)})
+        return samples
+
+    def amplifier_body(self, with_noise):
+        levels, drift = self.levels, self.reference["drift"]
+        points = "\n".join(
+            f"option temp={temp:g}\nalter ibias = {drift[temp]['copy']:.9g}\nop\n"
+            f"write {{name}}_{index}.raw v(inp) v(inn) v(ea)"
+            for index, temp in enumerate(self.sweep_temps))
+        analysis = f"noise v(ea) vinp {NOISE_SWEEP} 1\nsetplot noise1\nwrite {{name}}_noise.raw\n" if with_noise else ""
+        return f"""
+vvio vio 0 dc {self.vdd:g}
+
+* bias mirror fed with the core's copy current
+ibias 0 icopy dc {drift[self.temp]['copy']:.9g}
+xbias vio icopy tail buf 0 bias
+vbuf buf 0 dc {levels['buf']:.9g}
+
+xamp vio inp inn tail ea lag 0 error_amp
+vinp inp 0 dc {levels['vref_f']:.9g} ac 1
+
+* The DC servo on inn holds ea at its running level. Its inductor and
+* capacitor open it above a millihertz, so the noise run sees the open amplifier.
+bservo drive 0 v = {levels['vref_f']:.9g} + {SERVO_GAIN:g} * ({levels['ea']:.9g} - v(ea))
+lservo drive inn 1g
+cservo inn 0 1
+
+* wire loads as in the top level
+xwea ea 0 cparasitic c=10f
+xwtail tail 0 cparasitic c=8f
+xwvreff inp 0 cparasitic c=8f
+xwfb inn 0 cparasitic c=8f
+
+.control
+set num_threads=1
+{analysis}{points}
+.endc
+"""
+
+    def amplifier_points(self, name, what):
+        return {temp: servo_offset(read_fresh(self.folder / f"{name}_{index}.raw"), self.levels["ea"],
+                                   f"{what} at {temp:g} C")
+                for index, temp in enumerate(self.sweep_temps)}
+
+    @cached_property
+    def amplifier(self):
+        """Error amplifier offset at the sweep temperatures, nominal and per mismatch seed, and its noise."""
+        print(f"model: error amplifier offset and noise, then {len(MISMATCH_SEEDS)} mismatch seeds", flush=True)
+        self.clear("amp")
+        body = self.amplifier_body(True).replace("{name}", "amp")
+        self.simulator.run("amp", "Error amplifier offset and noise", body)
+        offset = self.amplifier_points("amp", "error amplifier")
+        vectors = read_fresh(self.folder / "amp_noise.raw")
+        frequency = noise_frequency(vectors, "error amplifier noise")
+
+        # Refer each block's noise at ea to the input
+        if "onoise_spectrum" not in vectors or "inoise_spectrum" not in vectors:
+            raise SimulationError("error amplifier noise lacks its output or input spectrum")
+        output, referred = np.abs(vectors["onoise_spectrum"]), np.abs(vectors["inoise_spectrum"])
+        if np.any(output <= 0):
+            raise SimulationError("error amplifier noise has a zero output spectrum")
+        densities = {block: density * referred / output
+                     for block, density in block_densities(vectors, "error amplifier noise").items()}
+
+        # Mismatch seeds
+        header = Path(self.simulator.header).read_text()
+        samples = []
+        for seed in MISMATCH_SEEDS:
+            name = f"amp_seed{seed}"
+            header_path = self.folder / f"{name}_header.spice"
+            header_path.write_text(mismatch_header(header, seed))
+            simulator = Simulator(header_path, self.simulator.netlist, self.folder, self.simulator.top_level)
+            self.clear(name)
+            body = self.amplifier_body(False).replace("{name}", name)
+            simulator.run(name, f"Error amplifier offset, seed {seed}", body)
+            samples.append(self.amplifier_points(name, f"error amplifier, seed {seed}"))
+        return {"offset": offset, "samples": samples, "frequency": frequency, "noise": densities}
+
+    @cached_property
+    def divider(self):
+        """Divider ratio at codes 8 and 9 over the sweep temperatures, and its noise at fb."""
+        vout = self.levels["vout"]
+        print("model: divider at codes 8 and 9", flush=True)
+        points = []
+        for code in (8, 9):
+            if code == 9:
+                points.append(f"alter vtrim0 = {vout:.9g}")
+            points += [f"option temp={temp:g}\nop\nwrite divider_{code}_{index}.raw v(fb) v(vout)"
+                       for index, temp in enumerate(self.sweep_temps)]
+        body = f"""
+vvout vout 0 dc {vout:.9g} ac 1
+
+* code 8
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc {vout:.9g}
+
+xdivider vout trim0 trim1 trim2 trim3 fb 0 divider
+xwfb fb 0 cparasitic c=8f
+
+.control
+set num_threads=1
+noise v(fb) vvout {NOISE_SWEEP}
+setplot noise1
+write divider_noise.raw
+{chr(10).join(points)}
+.endc
+"""
+        self.clear("divider")
+        self.simulator.run("divider", "Divider ratio and noise", body)
+        ratios = {}
+        for code in (8, 9):
+            ratios[code] = {}
+            for index, temp in enumerate(self.sweep_temps):
+                what = f"divider at code {code}, {temp:g} C"
+                vectors = read_fresh(self.folder / f"divider_{code}_{index}.raw")
+                ratios[code][temp] = one_value(vectors, "v(fb)", what) / one_value(vectors, "v(vout)", what)
+        vectors = read_fresh(self.folder / "divider_noise.raw")
+        density = np.abs(vectors.get("onoise_spectrum", np.array([])))
+        if not density.size:
+            raise SimulationError("divider noise lacks its spectrum")
+        return {"ratio": ratios, "frequency": noise_frequency(vectors, "divider noise"), "noise": density}
+
+    def noise_inputs(self):
+        """Density of each block at the loop input (V/rtHz), on one frequency grid."""
+        runs = ((self.reference["frequency"], self.reference["noise"]),
+                (self.amplifier["frequency"], self.amplifier["noise"]),
+                (self.divider["frequency"], {"divider": self.divider["noise"]}))
+        frequency = runs[0][0]
+        power = {}
+        for grid, densities in runs:
+            if grid.shape != frequency.shape or not np.allclose(grid, frequency, rtol=1e-9):
+                raise SimulationError("noise runs were taken on different frequency grids")
+            for block, density in densities.items():
+                power[block] = power.get(block, 0) + density ** 2
+        return frequency, {block: np.sqrt(value) for block, value in power.items()}
+
+
+_runs = weakref.WeakKeyDictionary()
+
+
+def block_runs(simulator):
+    if simulator not in _runs:
+        _runs[simulator] = BlockRuns(simulator)
+    return _runs[simulator]
+
+
+# Figures for the command bench
+
+def reference_figures(simulator):
+    """Error budget after a 27 C trim, with the block figures behind it."""
+    runs = block_runs(simulator)
+    levels, drift = runs.levels, runs.reference["drift"]
+    amplifier, ratios = runs.amplifier, runs.divider["ratio"]
+
+    vref = {temp: point["vref"] for temp, point in drift.items()}
+    terms = budget.error_budget(
+        vref=vref, vref_samples=runs.reference_samples,
+        offset=amplifier["offset"], offset_samples=amplifier["samples"], vref_f=levels["vref_f"],
+        ratio=ratios[8], psrr_dc_db=levels["psrr_dc_db"], output_resistance=levels["output_resistance"])
+
+    # Write the budget for the datasheet
+    lines = ["# term, percent"] + [f"{budget.TERMS[name]}, {value:.5f}" for name, value in terms.items()]
+    lines.append(f"Worst case, {budget.worst_case_pct(terms):.5f}")
+    (Path(simulator.folder) / "error_budget.txt").write_text("\n".join(lines) + "\n")
+
+    offsets_at_corner = [sample[runs.temp] for sample in amplifier["samples"]]
+    vrefs_at_corner = [sample[runs.temp] for sample in runs.reference_samples]
+    values = list(vref.values())
+    figures = {
+        "model_budget_pct": budget.worst_case_pct(terms),
+        "model_budget_rss_pct": budget.root_sum_square_pct(terms),
+        **{f"model_budget_{name}_pct": value for name, value in terms.items()},
+        "model_vref_v": drift[runs.temp]["vref"],
+        "model_vref_box_ppm": (max(values) - min(values)) / np.mean(values) / (max(vref) - min(vref)) * 1e6,
+        "model_vref_sigma_mv": float(np.std(vrefs_at_corner, ddof=1)) * 1e3,
+        "model_amp_offset_mv": amplifier["offset"][runs.temp] * 1e3,
+        "model_amp_offset_sigma_mv": float(np.std(offsets_at_corner, ddof=1)) * 1e3,
+        "model_divider_ratio": ratios[8][runs.temp],
+        "model_trim_step_pct": (ratios[8][runs.temp] / ratios[9][runs.temp] - 1) * 100,
+        "model_psrr_dc_db": levels["psrr_dc_db"],
+        "model_output_resistance_mohm": levels["output_resistance"] * 1e3,
+    }
+    return figures
+
+
+def loop_input_gain(psrr_parameters):
+    """vout / vref_f as a callable of frequency, from the PSRR half's parameters."""
+    if "closed_loop_vref_gain" in psrr_parameters:
+        return psrr_parameters["closed_loop_vref_gain"]
+    return noise.closed_loop_gain(psrr_parameters["beta"], psrr_parameters["loop_gain"])
+
+
+def noise_figures(simulator, psrr_parameters):
+    """Integrated output noise, 10 Hz to 100 kHz, and each block's share, the largest first."""
+    runs = block_runs(simulator)
+    frequency, inputs = runs.noise_inputs()
+    total, contributors, density = noise.output_noise(frequency, inputs, loop_input_gain(psrr_parameters))
+
+    # Write the density for the datasheet
+    lines = ["# frequency_hz model_nv_rthz"]
+    lines += [f"{each:.6g} {value * 1e9:.6g}" for each, value in zip(frequency, density)]
+    (Path(simulator.folder) / "noise_density.txt").write_text("\n".join(lines) + "\n")
+
+    figures = {"model_noise_uvrms": total * 1e6}
+    figures.update({f"model_noise_{name}_uvrms": rms * 1e6 for name, rms in contributors})
+    return figures
