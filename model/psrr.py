@@ -193,6 +193,25 @@ def loop_gain(p, load, frequency=FREQUENCIES):
     return (p.gm - s * p.cgd) * output * gate_gain(p, s) * (p.beta - vref_from_vout(p, s))
 
 
+def reference_gain(p, load, frequency=FREQUENCIES):
+    """vout per volt at the amplifier's + input, for the noise of the reference and the amplifier.
+
+    A source at vref_f drives the gate as -fb does, so with vio still
+        vout (Y + gds + s (Cgd + Cdb)) = (gm - s Cgd) A (vref_n - b vout)
+    """
+    s = laplace(frequency)
+    output = load_admittance(p, load, s) + p.gds + s * (p.cgd + p.cdb)
+    drive = (p.gm - s * p.cgd) * gate_gain(p, s)
+    return drive / (output + drive * (p.beta - vref_from_vout(p, s)))
+
+
+def output_resistance(p):
+    """Closed-loop output resistance at DC (1 Hz), without the bench load."""
+    s = laplace([DC_HZ])
+    internal = 1 / p.divider_ohm + p.reference_load + p.gds + s * (p.cgd + p.cdb)
+    return float(abs(1 / (internal + (p.gm - s * p.cgd) * gate_gain(p, s) * (p.beta - vref_from_vout(p, s))))[0])
+
+
 def rejection_db(ratio):
     """PSRR as a positive rejection in dB."""
     ratio = np.asarray(ratio, dtype=complex)

@@ -11,14 +11,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from model import psrr  # noqa: E402
+from model.budget import BudgetError  # noqa: E402
 from model.fit import FitError, fit_error  # noqa: E402
+from model.noise import NoiseError  # noqa: E402
 from model_blocks import TOP_LEVEL, BlockRuns  # noqa: E402
+from model_references import noise_figures, reference_figures  # noqa: E402
 from ngspice_run import SimulationError, Simulator, environment  # noqa: E402
 
 # Bench load, as in benches/psrr.sp: 10 mA at 1.2 V beside 1 uF
 LOAD_OHM = 120
 OUTPUT_CAPACITANCE = 1e-6
 ESRS = (0.01, 0.5)
+
+# Noise bench: 0.1 Ohm ESR
+NOISE_ESR = 0.1
 
 # Block parameters printed as figures: name, parameter, scale
 PRINTED = (
@@ -114,8 +120,15 @@ def main():
         figures[name] = getattr(parameters, parameter) * scale
     figures.update(checks)
 
-    # Add the error budget and noise figures here, from scripts/model_references.py:
-    # reference_figures(simulator) and noise_figures(simulator, parameters)
+    # Budget the output error, with line and load regulation from the model
+    budget_figures = reference_figures(simulator, figures["model_psrr_dc_db"], psrr.output_resistance(parameters))
+
+    # Integrate the output noise at 10 mA, shaped by the model's closed loop
+    noise_load = psrr.Load(LOAD_OHM, OUTPUT_CAPACITANCE, NOISE_ESR)
+    noise_parameters = {"beta": parameters.beta,
+                        "closed_loop_vref_gain": lambda frequency: psrr.reference_gain(parameters, noise_load, frequency)}
+    figures.update(budget_figures)
+    figures.update(noise_figures(simulator, noise_parameters))
 
     print_figures(figures)
 
@@ -123,6 +136,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, FitError, psrr.ModelError, OSError) as error:
+    except (SimulationError, FitError, psrr.ModelError, BudgetError, NoiseError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -492,8 +492,12 @@ def block_runs(simulator):
 
 # Figures for the command bench
 
-def reference_figures(simulator):
-    """Error budget after a 27 C trim, with the block figures behind it."""
+def reference_figures(simulator, psrr_dc_db, output_resistance):
+    """Error budget after a 27 C trim, with the block figures behind it.
+
+    Line and load regulation come from the PSRR model's DC rejection and
+    output resistance; the whole regulator's own figures are printed beside them.
+    """
     runs = block_runs(simulator)
     levels, drift = runs.levels, runs.reference["drift"]
     amplifier, ratios = runs.amplifier, runs.divider["ratio"]
@@ -502,7 +506,7 @@ def reference_figures(simulator):
     terms = budget.error_budget(
         vref=vref, vref_samples=runs.reference_samples,
         offset=amplifier["offset"], offset_samples=amplifier["samples"], vref_f=levels["vref_f"],
-        ratio=ratios[8], psrr_dc_db=levels["psrr_dc_db"], output_resistance=levels["output_resistance"])
+        ratio=ratios[8], psrr_dc_db=psrr_dc_db, output_resistance=output_resistance)
 
     # Write the budget for the datasheet
     lines = ["# term, percent"] + [f"{budget.TERMS[name]}, {value:.5f}" for name, value in terms.items()]
@@ -523,8 +527,9 @@ def reference_figures(simulator):
         "model_amp_offset_sigma_mv": float(np.std(offsets_at_corner, ddof=1)) * 1e3,
         "model_divider_ratio": ratios[8][runs.temp],
         "model_trim_step_pct": (ratios[8][runs.temp] / ratios[9][runs.temp] - 1) * 100,
-        "model_psrr_dc_db": levels["psrr_dc_db"],
-        "model_output_resistance_mohm": levels["output_resistance"] * 1e3,
+        "model_output_resistance_mohm": output_resistance * 1e3,
+        "transistor_psrr_1hz_db": levels["psrr_dc_db"],
+        "transistor_output_resistance_mohm": levels["output_resistance"] * 1e3,
     }
     return figures
 

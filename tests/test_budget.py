@@ -288,7 +288,7 @@ class StandInRuns:
 def test_reference_figures(tmp_path):
     simulator = StandInSimulator(tmp_path)
     model_references._runs[simulator] = StandInRuns()
-    figures = model_references.reference_figures(simulator)
+    figures = model_references.reference_figures(simulator, psrr_dc_db=60.0, output_resistance=0.12)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

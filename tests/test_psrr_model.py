@@ -167,3 +167,29 @@ def test_parameters_refuse():
 
 def test_units_cover_parameters():
     assert set(psrr.UNITS) == {item.name for item in dataclasses.fields(PsrrParameters)}
+
+
+# The + input drives vout by about 1/beta, and loads lower the output resistance
+def test_reference_gain_near_inverse_beta():
+    p = ideal()
+    gain = complex(psrr.reference_gain(p, LOAD, [STILL_HZ])[0])
+    loop = p.gm * p.amp_gain
+    expected = loop / (output_conductance(p) + p.gds + loop * p.beta)
+    print("reference to vout at DC, near 1.5")
+    assert gain.real == pytest.approx(expected, rel=1e-6)
+    assert gain.real == pytest.approx(1.5, rel=0.01)
+    assert psrr.reference_gain(ideal(beta=1.0), LOAD, [STILL_HZ])[0].real == pytest.approx(1.0, rel=0.01)
+
+
+def test_reference_gain_falls_past_the_loop():
+    p = ideal()
+    low, high = abs(psrr.reference_gain(p, LOAD, [1.0, 1e6]))
+    assert high < low / 5
+
+
+def test_output_resistance():
+    p = ideal()
+    expected = 1 / (1 / p.divider_ohm + p.gds + p.gm * p.amp_gain * p.beta)
+    print("closed-loop output resistance near 1 / (gm A0 beta)")
+    assert psrr.output_resistance(p) == pytest.approx(expected, rel=3e-3)
+    assert psrr.output_resistance(ideal(amp_gain=500.0)) == pytest.approx(2 * expected, rel=0.01)
