@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/bandgap_core.toml
 CORE_GDS := build/layout/bandgap_core.gds
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation
 
-.PHONY: all table test pytest signoff netlists layout layout-rules plots clean short crossings
+.PHONY: all table test pytest signoff netlists layout layout-rules plots clean short crossings curves
 
 all: table
 
@@ -57,9 +57,14 @@ $(CORE_GDS): layout/bandgap_core.tcl layout/rhigh_layers.py
 clean:
 	rm -rf build
 
-# Redraw the datasheet curves from the typical-corner runs of 'make'
-plots:
-	$(PYTHON) scripts/plot_datasheet.py
+# Redraw the datasheet curves from the typical-corner runs of 'make' and 'make curves'
+RUNS ?= build/signoff/plavr.sim.{bench}
+CURVES_RUN ?= build/curves/run
+MODEL_RUN ?= build/signoff/plavr.sim.model/spec/model/tt
+
+plots: layout
+	$(PYTHON) scripts/plot_datasheet.py --runs '$(RUNS)' --curves $(CURVES_RUN) --model $(MODEL_RUN)
+	$(PYTHON) scripts/plot_layout.py
 
 # Shorted output at ff_hot and at ff, 2.7 V, 85 C, outside CI
 short: layout
@@ -68,3 +73,7 @@ short: layout
 # Shortest bench of each block at the corner crossings, outside CI
 crossings: layout
 	$(PYTHON) scripts/crossings.py
+
+# Line step for the datasheet curves, outside CI
+curves: layout
+	$(PYTHON) scripts/curves.py

@@ -34,6 +34,7 @@ let points = 0
 foreach celsius -40 -27.5 -15 -2.5 10 22.5 27 35 47.5 60 72.5 85
   option temp=$celsius
   op
+  wrdata drift_{$celsius}.txt v(xdut.xloops.vref) v(vout)
   let vref_here = v(xdut.xloops.vref)
   let vout_here = v(vout)
   set vref_value = $&vref_here

@@ -24,6 +24,7 @@ save v(vout) v(xdut.xloops.vref)
 
 * start from zero, settle, then step the load
 tran 50n 960u 0 100n
+wrdata loadstep_vout.txt v(vout)
 
 * undershoot below the level just before the step
 meas tran vout_before avg v(vout) from=850u to=900u

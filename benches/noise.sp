@@ -40,6 +40,7 @@ end
 
 * integrated over the sweep range
 noise v(vout) vsupply dec 20 10 100k
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms

@@ -1,72 +1,69 @@
 PLAVR datasheet
 ===============
 
-PLAVR is a 1.2 V linear regulator macro for the always-on core domain of a
-microcontroller on IHP SG13G2. It takes the 2.7 to 3.6 V I/O rail, delivers 0
-to 10 mA, and needs an external 1 uF capacitor with 10 mOhm to 0.5 Ohm ESR. Its
-reference is a current-mode bandgap on npn13G2 that runs from the regulated
-output.
+PLAVR is a 1.2 V, 10 mA linear regulator macro on IHP SG13G2 for the
+always-on core domain of a microcontroller. You feed it from the 2.7 to 3.6 V
+I/O rail, connect a 1 uF capacitor to its output, and set a 4-bit trim code
+once at test. After that trim at 27 C it holds 1.2 V within 2.5% from -40 to
+85 C, over the rail range and from no load to 10 mA.
 
-The bandgap core is drawn, and every measured figure here comes from its
-extracted netlist together with the other blocks as schematics with
-estimated wire loads, simulated in ngspice 45 on the PDK's models by the run
-named beside it. The other numbers in the descriptions are
-component values, budgets the blocks are sized against, or arithmetic on
-them, and say so. A figure marked *model* would come from the Python model,
-which is not built yet.
+Its reference is a current-mode (Banba) bandgap on npn13G2 that runs from the
+regulated output and not from the rail, so rail ripple reaches the reference
+only after the regulator has already rejected it. A start-up circuit on the
+rail lifts the output from zero and then lets go.
 
-Functions
----------
+Every figure in this datasheet names the run that made it. The bandgap core is
+drawn, and each simulated figure comes from its extracted netlist together
+with the other blocks as schematics with estimated wire loads, in ngspice 45
+on the PDK's models. Figures that the Python model will give are marked
+*model run pending* until that run exists.
 
-Regulation
-   A PMOS pass device driven by a source follower and a folded error
-   amplifier holds vout at 1.5 x VREF. The error amplifier's lag-lead network
-   returns to vio, so the pass gate follows the rail above the lag zero.
+Block diagram
+-------------
 
-Reference
-   The Banba core sums a PTAT current (npn13G2 4:32 across R_ptat) and a
-   VBE current (R_ctat) in four matched PMOS branches. R_out turns the
-   third branch into VREF = 0.80 V, and the fourth (icopy) biases the
-   I/O-rail blocks. An RC filter (1.8 MOhm, 10 pF) lies between VREF and
-   the error amplifier.
+.. list-table::
+   :header-rows: 1
 
-Start-up
-   While no npn conduction is seen in the core, the start-up biases the
-   error amplifier and the buffer itself, ties vref_f to a weak start-up
-   reference below VREF (an sg13_hv diode), and holds the lag capacitor
-   near its running level. The error amplifier then regulates vout to about
-   1.5 times that reference, so vout is bounded whether or not the core
-   starts. A weak pull on the core's mirror gate (the kick) stops as soon as a
-   separate npn13G2 with its base on va conducts. A hold timer then runs with
-   the kick off, and at its end the preset opens and vref_f relaxes to VREF
-   with a time constant near 20 us. The start-up re-engages whenever the npn
-   conduction collapses. After the release only its reference branch, the
-   standing bias of the follower and the long leakers that hold its
-   internal nodes at their off rails stay on, so the running state does not
-   depend on how the start-up ended. In the runs of ``signoff sim
-   signoff/plavr.toml startup --corner tt,ss_cold,ff_hot`` (extracted core,
-   both ramps and loads, and the eight mismatch samples at each corner),
-   vout at the release lay between 0.65 and 1.16 V.
-
-Current limit
-   A 1/1000 sense copy of the pass device lifts ea when the pass current
-   exceeds the limit. A filtered path sets the settled limit and an
-   unfiltered path, tripping 0.3 V higher on the same sense node, bounds
-   the first microsecond of a short. With vout shorted for 200 us at ff_hot
-   and at ff, 85 C, 2.7 V, the settled VIO current is 41.7 to 47.2 mA, the
-   first peak is 61 to 80 mA with the short closing over 1 us, and the pass
-   VSG stays at 2.38 V or less (``make short``, extracted core, results in
-   ``doc/shorted_output.rst``).
-
-Trim
-   Code k of trim3..trim0 selects tap k of a 16-tap rhigh string, so that
-   VOUT(k) = VOUT(8) / (1 - 0.008 (k - 8)), from -6.0% at code 0 to +5.9% at
-   code 15, in steps of 0.76 to 0.85%. Code 8 is the default. A lower code
-   takes effect only as the load discharges the output capacitor (about
-   0.5 ms a step at no load, by arithmetic on the internal load), so trim at
-   10 mA, and read vout only once it
-   has settled. The trim search in ``model/trim.py`` reads vout at code 8,
-   predicts the code from the law, and checks the neighbours by measurement.
+   * - Block
+     - Supply
+     - Function
+   * - bandgap_core
+     - vout
+     - Banba core, 4:32 npn13G2 in a 6x6 common-centroid array, rhigh
+       resistors, four matched PMOS branches. Gives VREF = 0.80 V and a copy
+       current for the rail-side bias
+   * - bandgap_amp
+     - vout
+     - NMOS pair at VBE, holds the two core branches equal
+   * - ref_filter
+     - none
+     - RC low-pass (1.8 MOhm, 10 pF) from VREF to the error amplifier, preset
+       during start-up
+   * - startup
+     - vio
+     - lifts vout from zero, kicks the core, releases once the core conducts,
+       and re-engages if the core current collapses
+   * - bias
+     - vio
+     - carries the core's copy current to the rail side
+   * - error_amp
+     - vio
+     - folded PMOS-input amplifier with a lag-lead network (3.5 MOhm,
+       100 pF) to vio
+   * - buffer
+     - vio
+     - PMOS source follower that drives the pass gate
+   * - current_limit
+     - vio
+     - 1/1000 sense copy of the pass device, lifts the amplifier output in
+       an overload
+   * - pass_device
+     - vio
+     - sg13_hv PMOS between vio and vout
+   * - divider
+     - vout
+     - 16-tap rhigh string with a switch tree, sets vout = 1.5 x VREF at
+       code 8
 
 Pins
 ----
@@ -82,145 +79,375 @@ Pins
      - I/O rail, 2.7 to 3.6 V
    * - vout
      - output
-     - 1.2 V, 0 to 10 mA, 1 uF external with 10 mOhm to 0.5 Ohm ESR
+     - regulated 1.2 V, 0 to 10 mA, 1 uF external capacitor
    * - vss
      - ground
      - ground and substrate
    * - trim0 to trim3
      - input
-     - static trim code at 0 or vout level, code 8 by default
+     - static trim code, each pin at 0 V or at the vout level. Code 8
+       (trim3 high, the others low) is the default
 
-Figures
--------
+Drive the trim pins from logic in the vout domain. The code is static in
+normal operation and changes only while you trim the part.
 
-The worst figure over the corners tt, ss_cold and ff_hot and the bench
-parameters, with the drawn core extracted. Every figure comes from the run
-``signoff run signoff/plavr.toml`` in CI on a clean clone, and the area from
-``signoff run signoff/bandgap_core.toml``.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Quantity
+     - Min
+     - Max
+     - Unit
+   * - Rail voltage vio
+     - 2.7
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 85
+     - C
+   * - Load current
+     - 0
+     - 10
+     - mA
+   * - Output capacitance
+     - 1
+     - 1
+     - uF
+   * - ESR of the output capacitor
+     - 0.01
+     - 0.5
+     - Ohm
+   * - Time for the rail to reach 2.7 V from zero
+     - 0.01
+     - 1
+     - ms
+
+The regulator is verified at the corners tt (3.3 V, 27 C), ss_cold (ss,
+2.7 V, -40 C, wcs passives and npn13G2) and ff_hot (ff, 3.6 V, 85 C, bcs
+passives and npn13G2), and start-up at both ends of the ramp range.
+
+Trimming the output
+-------------------
+
+Code k of trim3 to trim0 selects tap k of the divider, so that
+
+.. math::
+
+   V_{OUT}(k) = \frac{V_{OUT}(8)}{1 - 0.008\,(k - 8)}
+
+which reaches -6.0% at code 0 and +5.9% at code 15, in steps of 0.76 to
+0.85%. Trim each part once, at test:
+
+1. Hold the part at 27 C with vio at 3.3 V and a 10 mA load, and leave the
+   default code 8 on the pins.
+2. Read vout once it has settled. The lag network leaves a tail of about
+   1 mV that lasts beyond 1 ms after start-up, so wait at least 3 ms.
+3. Compute the code from the reading V8:
+   k = 8 + (1 - V8 / 1.200 V) / 0.008, rounded to the nearest integer and
+   clamped to 0 to 15.
+4. Apply code k and read vout again. Step the code towards 1.200 V, reading
+   vout after each step, until a reading lies on the other side of 1.200 V.
+   Keep the code whose reading is closest to 1.200 V.
+5. Store the code in the part's trim memory.
+
+Trim at 10 mA. The regulator cannot sink current, so a lower code takes
+effect only as the load discharges the output capacitor. At no load that
+takes about 0.5 ms a step (arithmetic on the 14 to 18 uA drawn by the vout
+domain). ``model/trim.py`` holds this law (``vout_for_code``,
+``predict_code``) and the search (``search_code``) that the regulation bench
+runs on the transistors.
+
+Worked example. A part reads V8 = 1.1650 V. Then (1 - 1.1650 / 1.200) / 0.008
+= 3.65, so k = 12, and the law gives 1.1650 / (1 - 0.032) = 1.2035 V. The
+neighbour code 11 gives 1.1650 / (1 - 0.024) = 1.1936 V, which is further from
+1.200 V, so you store code 12. The residual error is +0.29%, inside the worst
+half step of 0.42%.
+
+At tt the trim search of the regulation bench read 1.19589 V at code 8 and
+1.20573 V at code 9 (``signoff sim signoff/plavr.toml regulation --corner tt
+--samples 0``, extracted core), and kept code 8. It reads 1 ms after
+start-up, so its readings lie a little below the settled value that the
+function bench reads at 3 ms (1.1967 V at tt and 10 mA).
+
+Electrical characteristics
+--------------------------
+
+The runs named in the last column are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Circuit
+   * - CI
+     - ``signoff run signoff/plavr.toml`` on a clean clone, at tt, ss_cold
+       and ff_hot
+     - extracted core, other blocks schematic
+   * - tt
+     - ``signoff sim signoff/plavr.toml BENCH --corner tt``, the regulation
+       bench with ``--samples 0``
+     - extracted core, other blocks schematic
+   * - short
+     - ``make short``, at ff_hot and at ff, 2.7 V, 85 C
+     - extracted core, other blocks schematic
+   * - curves
+     - ``make curves``, at tt
+     - extracted core, other blocks schematic
+   * - model
+     - the model bench ``model`` of ``signoff/plavr.toml``
+     - Python model with parameters from block runs
+
+Min and Max are the extremes over the CI corners and the row's conditions,
+with the corner where they occur. Typ is the figure at tt, the worst over
+the row's conditions where it has several. A blank cell is a side that the run does not report, because the
+specification bounds only the other side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 11 11 11 11 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
      - Limit
-     - Worst figure
-     - Where
-     - Status
-   * - Output at code 8, typical (function.vout_v)
-     - 1.17 to 1.23 V
-     - 1.1967 V
-     - tt, 10 mA
-     - met
-   * - Output at code 8, every corner
-     - 1.128 to 1.272 V
-     - 1.1967 to 1.2003 V
-     - over the corners and loads
-     - met
-   * - Quiescent current (function.iq_ua)
-     - at most 60 uA
-     - 34.2 uA
-     - tt, no load
-     - met
-   * - Start-up settling to 2% (startup.settle_us)
-     - at most 200 us
-     - 85.3 us
-     - ss_cold, 10 mA, 10 us ramp
-     - met
-   * - Start-up peak output (startup.vout_peak_v)
-     - at most 1.26 V
-     - 1.212 V
-     - ff_hot, no load, 1 ms ramp
-     - met
-   * - Start-up at ss_cold with mismatch
-     - at most 200 us
-     - 95.2 us
-     - ss_cold, sample 7 of 8
-     - met
-   * - Loop phase margin (loop.pm_deg)
-     - at least 50 deg
-     - 57.3 deg
-     - ss_cold, 10 mA, 10 mOhm
-     - met
-   * - Bandgap loop phase margin (bgloop.pm_deg)
-     - at least 50 deg
-     - 65.7 deg
-     - ss_cold, no load
-     - met
-   * - PSRR at DC, 10 mA (psrr.dc_db)
-     - at least 50 dB
-     - 57.9 dB
-     - ss_cold, 10 mOhm
-     - met
-   * - PSRR at 100 kHz, 10 mA (psrr.f100k_db)
-     - at least 25 dB (stretch 32 dB)
-     - 46.5 dB
-     - ss_cold, 10 mOhm
-     - met
-   * - Load step undershoot (loadstep.undershoot_mv)
-     - at most 100 mV
-     - 18.4 mV
-     - ff_hot, 10 mOhm
-     - met
-   * - Reference drift, box method (drift.tc_ppm)
-     - at most 80 ppm/C
-     - 6.2 ppm/C
-     - tt
-     - met
-   * - Output error after trim (regulation.error_pct)
-     - at most 2.5%
-     - 0.634%
-     - tt, sample 2 of 8
-     - met
-   * - Untrimmed output error (regulation.untrimmed_pct)
+     - Run
+   * - Output voltage at code 8 (V)
+     - 0 and 10 mA
+     - 1.1967 (tt, 10 mA)
+     - 1.1967 to 1.1976
+     - 1.2003
+     - 1.128 to 1.272, 1.17 to 1.23 at tt
+     - CI, tt
+   * - Quiescent current (uA)
+     - no load
+     -
+     - 34.2
+     -
+     - at most 60 at tt
+     - CI
+   * - Output error after the 27 C trim (%)
+     - -40 to 85 C, 2.7 to 3.6 V, 0 and 10 mA, 8 mismatch samples at tt
+     -
+     - 0.303 (no mismatch)
+     - 0.634 (sample 2)
+     - at most 2.5
+     - CI, tt
+   * - Output error after the trim, error budget (%)
+     - as above
+     -
+     -
+     - model run pending
+     - at most 2.5
+     - model
+   * - Output error at code 8, untrimmed (%)
+     - as above
+     -
+     - 0.303 (no mismatch)
+     - 2.96 (sample 7)
      - reported
-     - 2.96%
-     - tt, sample 7 of 8
+     - CI, tt
+   * - Start-up settling to 2% (us)
+     - from the rail reaching 2.7 V, 10 us and 1 ms ramps, 0 and 10 mA
+     -
+     - 65.7
+     - 85.3 (ss_cold, 10 mA, 10 us ramp)
+     - at most 200
+     - CI, tt
+   * - Start-up settling with mismatch (us)
+     - ss_cold, 10 us ramp, no load, 8 samples
+     -
+     -
+     - 95.2 (sample 7)
+     - at most 200
+     - CI
+   * - Peak output during start-up (V)
+     - both ramps, 0 and 10 mA
+     -
+     - 1.207
+     - 1.212 (ff_hot, no load, 1 ms ramp)
+     - at most 1.26
+     - CI, tt
+   * - Loop phase margin (deg)
+     - 0 to 10 mA, ESR 10 mOhm to 0.5 Ohm
+     - 57.3 (ss_cold, 10 mA, 10 mOhm)
+     - 69.2
+     -
+     - at least 50
+     - CI, tt
+   * - Bandgap loop phase margin (deg)
+     - 0 and 10 mA
+     - 65.7 (ss_cold, no load)
+     - 69.3
+     -
+     - at least 50
+     - CI, tt
+   * - PSRR at DC (dB)
+     - 10 mA, ESR 10 mOhm and 0.5 Ohm
+     - 57.9 (ss_cold, 10 mOhm)
+     - 70.6
+     -
+     - at least 50
+     - CI, tt
+   * - PSRR at 100 kHz (dB)
+     - 10 mA, ESR 10 mOhm and 0.5 Ohm
+     - 46.5 (ss_cold, 10 mOhm)
+     - 48.4
+     -
+     - at least 25
+     - CI, tt
+   * - PSRR at 100 kHz, model (dB)
+     - 10 mA, ESR 10 mOhm and 0.5 Ohm
+     -
+     - model run pending
+     -
+     - at least 25
+     - model
+   * - Model PSRR against transistors at 100 kHz (dB)
+     - 10 mA
+     -
+     -
+     - model run pending
+     - at most 3
+     - model
+   * - Load step undershoot (mV)
+     - 0.1 to 10 mA in 100 ns, ESR 10 mOhm and 0.5 Ohm
+     -
+     - 13.5
+     - 18.4 (ff_hot, 10 mOhm)
+     - at most 100
+     - CI, tt
+   * - Line step deviation (mV)
+     - 2.7 to 3.6 V and back in 1 us, 10 mA, ESR 0.1 Ohm
+     -
+     - 4.76
+     -
      - reported
-   * - Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch)
-     - at most 150 uV
-     - 379 uV
-     - ss_cold, 10 mA
-     - stretch, missed at every corner
-   * - Model against transistors (model.psrr_error_db)
-     - at most 3 dB
-     - none
-     -  
-     - pending, model not built
-   * - Area of the drawn bandgap core
+     - curves
+   * - Reference drift, box method (ppm/C)
+     - -40 to 85 C, no load
+     -
+     - 6.2
+     - 6.2 (tt)
+     - at most 80
+     - CI, tt
+   * - Output noise, 10 Hz to 100 kHz (uVrms)
+     - 0 and 10 mA
+     -
+     - 354
+     - 379 (ss_cold, 10 mA)
+     - at most 150 (stretch, not met)
+     - CI, tt
+   * - Output noise, 10 Hz to 100 kHz, model (uVrms)
+     - 0 and 10 mA
+     -
+     - model run pending
+     -
+     - at most 150 (stretch)
+     - model
+   * - Output short, settled rail current (mA)
+     - 10 mOhm to ground for 200 us, 0 and 10 mA before, ff and 85 C at 2.7
+       and 3.6 V
+     - 41.7 (ff, 2.7 V, 85 C)
+     -
+     - 47.2 (ff_hot)
+     - 20 to 60
+     - short
+   * - Output short, peak rail current (mA)
+     - short closing over 1 us
+     - 60.7 (ff, 2.7 V, 85 C)
+     -
+     - 79.8 (ff_hot, 10 mA)
      - reported
-     - 9732 um2 (138.6 x 70.2 um)
-     -  
-     - reported
+     - short
 
 The DC rejection read from the transient start moves by a few dB with the
 start's time step (at ff_hot and 10 mOhm, 67.1 dB with the 1.1 us steps of
 the bench and 77.3 dB with 1 us steps), so treat it as at least the figure
 given and not as an exact value.
 
-After a start-up, and after a line or load step, VOUT carries a tail of a
-few millivolts that decays over a millisecond or more, set by the error
-amplifier's lag network (3.5 MOhm, 100 pF). The function bench therefore
-reads VOUT from 2.95 to 3 ms after the start.
+At the corner crossings, where the resistor and npn13G2 corners are set
+against the MOS corner, the reference drifts up to 43.5 ppm/C, within the
+limit (``make crossings``, extracted core, results in
+``doc/corner_crossings.rst``).
+
+Each Q2 unit of the core carries about 25 nA at 27 C (arithmetic: the PTAT
+voltage kT/q ln 8 = 53.8 mV across R_ptat of six 11.1 kOhm units, shared by
+32 units). Its VBE then lies below the 0.65 V lower bound stated in the
+npn13G2 model header, but inside the model's measured Gummel range, so the
+drift figure rests on the model's extrapolation there.
+
+Area
+----
+
+Only the bandgap core is drawn. It covers 9732 um2 (138.6 x 70.2 um), the
+figure bandgap_core.area_um2 of ``signoff run signoff/bandgap_core.toml``,
+with zero DRC errors in the kit's KLayout deck and an LVS match (171 devices,
+7 ports). The other blocks have no layout yet, so the area of the whole
+regulator is not known.
 
 Curves
 ------
 
-.. figure:: startup.png
-
-   Start-up from zero with the rail ramped to 3.3 V (2.7 V reached at
-   10 us), no load and 10 mA. Run ``signoff sim signoff/plavr.toml startup
-   --corner tt``, extracted core.
-
-.. figure:: loop_gain.png
-
-   Loop gain of the regulation loop from the Tian probe between the error
-   amplifier and the buffer. Run ``signoff sim signoff/plavr.toml loop
-   --corner tt``, extracted core.
+All curves are redrawn from the runs' own output files by ``make``, ``make
+curves`` and then ``make plots``.
 
 .. figure:: psrr.png
 
-   Supply rejection at 10 mA. Run ``signoff sim signoff/plavr.toml psrr
-   --corner tt``, extracted core.
+   Supply rejection at 10 mA for both ends of the ESR range. Run ``signoff
+   sim signoff/plavr.toml psrr --corner tt``, extracted core.
+
+.. figure:: loop_gain.png
+
+   Loop gain of the regulation loop at no load, 1 mA and 10 mA with 0.1 Ohm
+   ESR, from the Tian probe between the error amplifier and the buffer. Run
+   ``signoff sim signoff/plavr.toml loop --corner tt``, extracted core.
+
+.. figure:: startup.png
+
+   Start-up from zero with the rail reaching 2.7 V after 10 us (left) and
+   1 ms (right) and going on to 3.3 V, at no load and 10 mA. The dotted line
+   marks the rail reaching 2.7 V. Run ``signoff sim signoff/plavr.toml
+   startup --corner tt``, extracted core.
+
+.. figure:: loadstep.png
+
+   Load step from 0.1 to 10 mA in 100 ns at 900 us after start-up, for both
+   ends of the ESR range. The slow rise after the undershoot is the lag
+   network's tail. Run ``signoff sim signoff/plavr.toml loadstep --corner
+   tt``, extracted core.
+
+.. figure:: linestep.png
+
+   Rail stepped from 2.7 to 3.6 V in 1 us and back 400 us later, at 10 mA
+   with 1 uF and 0.1 Ohm ESR, from the state that a 3 ms start-up reaches.
+   The lower plot is vout less its level just before the first step. The
+   rising step gives 4.76 mV and the falling step 4.29 mV. Run ``make
+   curves`` (the linestep bench at tt), extracted core.
+
+.. figure:: drift.png
+
+   Reference and output against temperature at no load, each as its change
+   from 27 C. Run ``signoff sim signoff/plavr.toml drift --corner tt``,
+   extracted core.
+
+.. figure:: trim.png
+
+   Output against trim code at 27 C, 3.3 V and 10 mA. The line is the law of
+   ``model/trim.py`` from the reading at code 8, and the circles are the
+   readings of the trim search. Run ``signoff sim signoff/plavr.toml
+   regulation --corner tt --samples 0``, extracted core.
+
+.. figure:: noise.png
+
+   Output noise density at no load and 10 mA, from ``.noise``. Run
+   ``signoff sim signoff/plavr.toml noise --corner tt``, extracted core.
 
 .. figure:: bandgap_core_layout.png
 
@@ -229,17 +456,52 @@ Curves
    ``scripts/plot_layout.py`` from ``build/layout/bandgap_core.gds`` (``make
    layout``).
 
-Notes
------
+Application notes
+-----------------
 
-- Each Q2 unit of the core carries about 25 nA at 27 C (arithmetic: the
-  PTAT current kT/q ln 8 = 53.8 mV across R_ptat, six units of about
-  11.1 kOhm, shared by 32 units). Its VBE then lies below the 0.65 V lower
-  bound stated in the npn13G2 model header, but inside the model's measured
-  Gummel range, so the drift figure rests on the model's extrapolation
-  there.
-- The regulator cannot sink current. An overshoot at no load decays only
-  through the regulator's own load on vout (the divider, the bandgap core
-  and its amplifier, 14 to 18 uA by their design currents), about 15 mV/ms
-  on 1 uF.
-- The curves are redrawn by ``make`` followed by ``make plots``.
+Output capacitor
+   Place 1 uF with an ESR between 10 mOhm and 0.5 Ohm close to vout. The
+   phase margin is verified at 10 mOhm, 0.1 Ohm and 0.5 Ohm from no load to
+   10 mA at every corner, and is lowest (57.3 degrees) at ss_cold, 10 mA and
+   10 mOhm. A capacitor outside this range is not verified.
+
+Start-up
+   The regulator starts from zero without any sequencing. While the
+   reference is not yet running, the start-up holds vout near 1.5 times its
+   own weak reference, so the output stays bounded whether or not the core
+   starts. Once a detector npn13G2 conducts, a hold timer runs, then the
+   start-up lets go and vout relaxes to 1.2 V with a time constant near
+   20 us. In the CI start-up runs vout at the release lay between 0.65 and
+   1.16 V. The output settles within 2% no later than 85.3 us after the rail
+   reaches 2.7 V (95.2 us with mismatch at ss_cold). With a 1 ms ramp the
+   output has settled before the rail reaches 2.7 V. The start-up re-engages
+   whenever the core current collapses, after an output short or a rail dip.
+   Start-up is simulated at code 8 only. No bench has yet started the
+   regulator at codes far from 8.
+
+Overshoot and light loads
+   The regulator cannot sink current. An overshoot at no load decays only
+   through the regulator's own load on vout (the divider, the bandgap core
+   and its amplifier, 14 to 18 uA by their design currents), about
+   15 mV/ms on 1 uF.
+
+Output short
+   The current limit senses a 1/1000 copy of the pass device. A filtered
+   path sets the settled limit and an unfiltered path, tripping 0.3 V higher
+   on the same sense node, bounds the first microsecond. With vout shorted
+   to ground through 10 mOhm for 200 us, the settled rail current is 41.7
+   to 47.2 mA, the first peak 60.7 to 79.8 mA, and the pass VSG stays at
+   2.38 V or less. After the short vout is back within 2% in 50 to 68 us and
+   peaks at 1.207 V. One bound is open: at ff_hot and no load a start-up
+   device sees 3.601 V from drain to source for a few microseconds after the
+   release, against 3.6 V (``make short``, results in
+   ``doc/shorted_output.rst``).
+
+Slow tail after steps
+   After a start-up, and after a line or load step, vout carries a tail of a
+   few millivolts that decays over a millisecond or more. It is set by the
+   error amplifier's lag network (3.5 MOhm, 100 pF), whose zero sets the
+   phase margin at no load. At tt and 10 mA the trim search read 1.1959 V
+   1 ms after start-up, and the function bench reads 1.1967 V at 3 ms. Take
+   every reading that must be accurate to a millivolt, the trim reading
+   above all, at least 3 ms after the last step.

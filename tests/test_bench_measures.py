@@ -140,3 +140,20 @@ def test_noise(tmp_path):
     corner = 1 / (2 * math.pi * 1000 * 1e-6)
     power = 4 * BOLTZMANN * 300.15 * 1000 * corner * (math.atan(1e5 / corner) - math.atan(10 / corner))
     assert figures["vn_uvrms"] == pytest.approx(math.sqrt(power) * 1e6, rel=0.03)
+
+
+# line step, each edge from the level just before it
+@pytest.mark.parametrize("up_gain,down_gain", [(1, 2), (2, 1)])
+def test_line_step(tmp_path, up_gain, down_gain):
+    figures, log = run_bench("linestep", "standin_linestep.spice", tmp_path,
+                             up_gain=up_gain, down_gain=down_gain, vref_level=0.8)
+    assert "Error" not in log, log
+    edge = 15.915e-12 * 1e3 * 0.9e6 * 1e3
+    assert figures["rise_mv"] == pytest.approx(0.9 + up_gain * edge, rel=0.01)
+    assert figures["fall_mv"] == pytest.approx(0.9 + down_gain * edge, rel=0.01)
+    assert figures["deviation_mv"] == pytest.approx(0.9 + 2 * edge, rel=0.01)
+
+
+def test_line_step_fails_without_core(tmp_path):
+    _, log = run_bench("linestep", "standin_linestep.spice", tmp_path, up_gain=1, down_gain=1, vref_level=0)
+    assert "Error: bandgap core not running" in log

@@ -38,31 +38,40 @@ The bandgap core is drawn (`layout/bandgap_core.tcl`) and every bench
 simulates its extracted netlist, with the other blocks as schematics with
 estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, wcs passives and npn13G2) and ff_hot (ff, 3.6 V, 85 C, bcs passives
-and npn13G2). Every figure below comes from `signoff run
-signoff/plavr.toml` (or `signoff/bandgap_core.toml` for the drawn core) in CI
-on a clean clone, and is the worst over the corners and the bench
-parameters, with the corner where it occurs.
+and npn13G2). The worst figures come from `signoff run signoff/plavr.toml`
+(or `signoff/bandgap_core.toml` for the drawn core) in CI on a clean clone,
+and are the worst over the corners and the bench parameters, with the corner
+where it occurs. The two short-circuit rows come from `make short`. The
+typical column is the worst figure at tt from `signoff sim signoff/plavr.toml
+BENCH --corner tt` (the regulation bench without mismatch samples), and the
+line step comes from `make curves` at tt. Every run simulates the extracted
+core. The model rows wait for the model bench, which is not built yet.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Output at code 8, typical (function.vout_v) | 1.17 to 1.23 V | 1.1967 V | tt, 10 mA | met |
-| Output at code 8, every corner | 1.128 to 1.272 V | 1.1967 to 1.2003 V | over the corners and loads | met |
-| Quiescent current (function.iq_ua) | at most 60 uA | 34.2 uA | tt, no load | met |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | 85.3 us | ss_cold, 10 mA, 10 us ramp | met |
-| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | met |
-| Start-up at ss_cold with mismatch (project row) | at most 200 us | 95.2 us | ss_cold, sample 7 of 8 | met |
-| Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | met |
-| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.7 deg | ss_cold, no load | met |
-| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.9 dB | ss_cold, 10 mOhm | met |
-| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | met |
-| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | met |
-| Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | met |
-| Output error after trim (regulation.error_pct) | at most 2.5% | 0.634% | tt, sample 2 of 8 | met |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | 2.96% | tt, sample 7 of 8 | reported |
-| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | stretch, missed at every corner |
-| Model against transistors (model.psrr_error_db) | at most 3 dB | none | | pending, model not built |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.7 deg | ss_cold, no load | pending, see below |
-| Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | reported |
+| Row | Limit | Worst figure | Where | Typical (tt) | Status |
+|---|---|---|---|---|---|
+| Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
+| Quiescent current (function.iq_ua) | at most 60 uA at tt | 34.2 uA | tt, no load | 34.2 uA | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | 0.634% | tt, sample 2 of 8 | 0.303% without mismatch | met |
+| Output error after trim, model budget | at most 2.5% | model run pending | | | pending, model not built |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | 2.96% | tt, sample 7 of 8 | 0.303% without mismatch | reported |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | 85.3 us | ss_cold, 10 mA, 10 us ramp | 65.7 us | met |
+| Start-up at ss_cold with mismatch (project row) | at most 200 us | 95.2 us | ss_cold, sample 7 of 8 | | met |
+| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
+| Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | 69.2 deg | met |
+| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.7 deg | ss_cold, no load | 69.3 deg | met |
+| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.9 dB | ss_cold, 10 mOhm | 70.6 dB | met |
+| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.4 dB | met |
+| PSRR at 100 kHz, model | at least 25 dB | model run pending | | | pending, model not built |
+| Model against transistors (model.psrr_error_db) | at most 3 dB | model run pending | | | pending, model not built |
+| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
+| Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.76 mV | reported |
+| Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
+| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | 354 uV | stretch, missed at every corner |
+| Output noise, model | at most 150 uV (stretch) | model run pending | | | pending, model not built |
+| Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA | ff, 2.7 and 3.6 V, 85 C | | met |
+| Peak current into a shorted output (`make short`) | reported | 60.7 to 79.8 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.7 deg | ss_cold, no load | | pending, see below |
+| Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
@@ -98,7 +107,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 | `make netlists` | regenerates the generated netlists (`cells/divider.spice`, `cells/bandgap_core.spice`) |
 | `make short` | runs the shorted output at ff_hot and at ff, 85 C, 2.7 V and writes `doc/shorted_output.rst` |
 | `make crossings` | runs each block's shortest bench at the corner crossings and writes `doc/corner_crossings.rst` |
-| `make plots` | redraws the datasheet curves from the runs of `make` |
+| `make curves` | runs the line step at tt, outside CI, for the datasheet curves |
+| `make plots` | redraws the datasheet curves from the runs of `make` and `make curves` (`RUNS`, `CURVES_RUN` and `MODEL_RUN` point it at other run folders) |
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/plavr.toml loop --corner tt`.
