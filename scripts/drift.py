@@ -88,6 +88,10 @@ def main(top_level=TOP_LEVEL):
         points[temp] = parse_point(log, temp)
         print(f"drift: {temp:6g} C  vref {points[temp][0]:.6f} V  vout {points[temp][1]:.6f} V", flush=True)
 
+    # Keep the points for the datasheet curve
+    lines = ["# temp_c vref_v vout_v"] + [f"{temp:g} {vref:.7f} {vout:.7f}" for temp, (vref, vout) in points.items()]
+    (folder / "drift_points.txt").write_text("\n".join(lines) + "\n")
+
     tc_ppm, vout_tc_ppm, vref_min = box_drift(points)
     print(f"points = {len(points)}")
     print(f"vref_min_v = {vref_min:.6f}")

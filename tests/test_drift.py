@@ -35,6 +35,9 @@ def test_standin_drift(tmp_path, monkeypatch, capsys):
     assert float(figures["tc_ppm"]) == pytest.approx(100 / mean_factor, rel=1e-3)
     assert float(figures["points"]) == 12
     assert float(figures["vref_min_v"]) == pytest.approx(0.8 * (1 - 67 * 100e-6), rel=1e-4)
+    points = (tmp_path / "run" / "drift_points.txt").read_text().splitlines()
+    assert len(points) == 13 and points[0].startswith("#")
+    assert float(points[1].split()[1]) == pytest.approx(0.8 * (1 - 67 * 100e-6), rel=1e-4)
 
 
 def test_standin_without_core(tmp_path, monkeypatch):
