@@ -245,10 +245,14 @@ Fold device on the rail
 
 Slow tail after start-up
    The lag network (3.5 MOhm, 100 pF) leaves a tail of about 1 mV that
-   lasts beyond 1 ms after start-up, so VOUT at tt and 10 mA read 1.1985 V
-   at 1 ms and 1.1997 V at 3 ms. The function bench now runs for 3 ms and
-   averages the last 50 us. The network was left as it is, because the lag
-   zero sets the phase margin at no load.
+   lasts beyond 1 ms after start-up. In the review trial VOUT at tt and
+   10 mA read 1.1985 V at 1 ms and 1.1997 V at 3 ms. The function bench now
+   runs for 3 ms and averages the last 50 us. The network was left as it
+   is, because the lag zero sets the phase margin at no load. With the
+   present circuit the trim transient of the regulation bench reads
+   1.1959 V at 1 ms, against 1.1967 V from the function bench at 3 ms (tt,
+   10 mA, ``signoff sim``, extracted core), so the datasheet asks you to
+   wait 3 ms before the trim reading.
 
 Lag zero too close to the no-load crossover at ff_hot
    With Rz = 2.5 MOhm the no-load margin at ff_hot was 50 degrees, because
