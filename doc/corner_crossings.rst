@@ -58,11 +58,11 @@ ss_cold
 +======================================================================================+===============================+==============+================================+======================+
 | Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.1986 V     | ss_cold iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 85.264 us    | ss_cold iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 90.701 us    | ss_cold iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 57.307 deg   | ss_cold esr=0.01 iload=0.01    | met on the schematic |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 57.306 deg   | ss_cold esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 65.666 deg   | ss_cold iload=0                | met on the schematic |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 65.618 deg   | ss_cold iload=0                | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
 | Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 3.6406 ppm/C | ss_cold                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+--------------------------------+----------------------+
@@ -77,11 +77,11 @@ ff_hot_low
 +======================================================================================+===============================+==============+===================================+======================+
 | Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.199 V      | ff_hot_low iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 58.376 us    | ff_hot_low iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 60.23 us     | ff_hot_low iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
 | Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 73.307 deg   | ff_hot_low esr=0.01 iload=0       | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 70.904 deg   | ff_hot_low iload=0.01             | met on the schematic |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 70.888 deg   | ff_hot_low iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
 | Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 3.4003 ppm/C | ff_hot_low                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+-----------------------------------+----------------------+
@@ -96,11 +96,11 @@ tt_passives_bcs
 +======================================================================================+===============================+==============+========================================+======================+
 | Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.2123 V     | tt_passives_bcs iload=0                | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 28.19 us     | tt_passives_bcs iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 29.902 us    | tt_passives_bcs iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
 | Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 66.849 deg   | tt_passives_bcs esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 62.615 deg   | tt_passives_bcs iload=0.01             | met on the schematic |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 62.597 deg   | tt_passives_bcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
 | Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 42.902 ppm/C | tt_passives_bcs                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
@@ -115,11 +115,11 @@ tt_passives_wcs
 +======================================================================================+===============================+==============+========================================+======================+
 | Output voltage, default trim code, inside the trim range                             | at least 1.128, at most 1.272 | 1.18 V       | tt_passives_wcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 102.96 us    | tt_passives_wcs iload=0.01 tramp=1e-05 | met on the schematic |
+| Start-up: time from the rail reaching 2.7 V to the output staying within 2% of final | at most 200                   | 106.51 us    | tt_passives_wcs iload=0.01 tramp=1e-05 | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 72.072 deg   | tt_passives_wcs esr=0.01 iload=0.01    | met on the schematic |
+| Regulator loop phase margin, no load to 10 mA, ESR 10 mOhm to 0.5 Ohm                | at least 50                   | 72.071 deg   | tt_passives_wcs esr=0.01 iload=0.01    | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
-| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 73.21 deg    | tt_passives_wcs iload=0.01             | met on the schematic |
+| Bandgap amplifier loop phase margin, inside the running regulator                    | at least 50                   | 73.218 deg   | tt_passives_wcs iload=0.01             | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
 | Reference drift by the box method, -40 to 85 C                                       | at most 80                    | 43.528 ppm/C | tt_passives_wcs                        | met on the schematic |
 +--------------------------------------------------------------------------------------+-------------------------------+--------------+----------------------------------------+----------------------+
