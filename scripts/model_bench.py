@@ -121,14 +121,15 @@ def main():
     figures.update(checks)
 
     # Budget the output error, with line and load regulation from the model
-    budget_figures = reference_figures(simulator, figures["model_psrr_dc_db"], psrr.output_resistance(parameters))
+    budget_figures = reference_figures(simulator, runs.levels, figures["model_psrr_dc_db"],
+                                       psrr.output_resistance(parameters))
 
     # Integrate the output noise at 10 mA, shaped by the model's closed loop
     noise_load = psrr.Load(LOAD_OHM, OUTPUT_CAPACITANCE, NOISE_ESR)
     noise_parameters = {"beta": parameters.beta,
                         "closed_loop_vref_gain": lambda frequency: psrr.reference_gain(parameters, noise_load, frequency)}
     figures.update(budget_figures)
-    figures.update(noise_figures(simulator, noise_parameters))
+    figures.update(noise_figures(simulator, runs.levels, noise_parameters))
 
     print_figures(figures)
 

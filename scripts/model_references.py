@@ -1,5 +1,4 @@
 """Block runs behind the error budget and the noise model"""
-import math
 import os
 import re
 import sys
@@ -15,13 +14,10 @@ for path in (ROOT, ROOT / "scripts"):
         sys.path.insert(0, str(path))
 
 from model import budget, noise  # noqa: E402
-from model.trim import TARGET_V  # noqa: E402
 from ngspice_run import SimulationError, Simulator, read_raw  # noqa: E402
 
 TOP_LEVEL = ROOT / "cells" / "plavr.spice"
 
-# Running point of the whole regulator, default code
-RUNNING_LOAD = 10e-3
 BANDGAP_MIN = 0.6
 
 # With vout held, the reference blocks settle well inside 1 ms of their start
@@ -34,21 +30,14 @@ REFERENCE_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
 SWEEP_TEMPS = (budget.TEMP_RANGE[0], budget.TRIM_TEMP, budget.TEMP_RANGE[1])
 
 MISMATCH_SEEDS = tuple(range(1, 9))
-LOW_FREQUENCY = 1.0
 NOISE_SWEEP = "dec 20 10 100k"
 
 # Holds the error amplifier output at its running level through inn
 SERVO_GAIN = 100
 
 # Whole-regulator nets whose levels feed the block runs
-LEVELS = {
-    "vio": "v(vio)",
-    "vout": "v(vout)",
-    "ea": "v(xdut.ea)",
-    "gate": "v(xdut.gate)",
-    **{net: f"v(xdut.xloops.{net})"
-       for net in ("vref", "vref_f", "fb", "va", "vb", "icopy", "tail", "buf", "pgate", "lag", "vpre", "preset")},
-}
+LEVEL_NETS = ("vio", "vout", "ea", "gate", "vref", "vref_f", "fb", "va", "vb", "icopy", "tail", "buf", "pgate",
+              "lag", "vpre", "preset")
 
 # Block of each top-level instance in the noise runs
 BLOCKS = {"xcore": "bandgap_core", "xbgamp": "bandgap_amp", "xfilter": "ref_filter", "xstartup": "startup",
@@ -155,16 +144,6 @@ def block_densities(vectors, what):
     return {block: np.sqrt(value) for block, value in power.items()}
 
 
-def line_and_load(line, impedance, load):
-    """DC PSRR in dB and output resistance, from the line gain and the output impedance beside a load resistor."""
-    line, impedance = abs(line), abs(impedance)
-    if not 0 < line < 0.1:
-        raise SimulationError(f"line gain {line:.4g} is not that of a regulating loop")
-    if not 0 < impedance < load / 2:
-        raise SimulationError(f"output impedance {impedance:.4g} Ohm is not that of a regulating loop")
-    return -20 * math.log10(line), 1 / (1 / impedance - 1 / load)
-
-
 def servo_offset(vectors, ea_level, what):
     """Offset inp - inn of the amplifier that the servo holds at its running output level."""
     ea = one_value(vectors, "v(ea)", what)
@@ -184,11 +163,19 @@ def noise_frequency(vectors, what):
 class BlockRuns:
     """The block runs of one corner, each made once when first needed."""
 
-    def __init__(self, simulator):
+    def __init__(self, simulator, levels):
         self.simulator = simulator
         self.folder = Path(simulator.folder)
         self.vdd, self.temp = corner(simulator.header)
         self.top_level = "" if simulator.top_level else f".include {TOP_LEVEL}"
+
+        # Take the running levels of the whole regulator at 10 mA from the caller's run
+        missing = [net for net in LEVEL_NETS if net not in levels]
+        if missing:
+            raise SimulationError(f"running levels lack {', '.join(missing)}")
+        self.levels = {net: float(levels[net]) for net in LEVEL_NETS}
+        if not self.levels["vref"] > BANDGAP_MIN:
+            raise SimulationError(f"bandgap current absent at the running point: vref = {self.levels['vref']:.4g} V")
 
     def clear(self, name):
         """Remove the raw files that an earlier run of a deck left."""
@@ -202,59 +189,6 @@ class BlockRuns:
     @cached_property
     def temps(self):
         return tuple(sorted(set(REFERENCE_TEMPS) | {self.temp}))
-
-    @cached_property
-    def levels(self):
-        """Net levels of the whole regulator at 10 mA, with its line gain and output resistance at 1 Hz."""
-        print(f"model: whole regulator at {RUNNING_LOAD * 1e3:g} mA, {self.vdd:g} V, {self.temp:g} C", flush=True)
-        load = TARGET_V / RUNNING_LOAD
-        body = f"""
-{self.top_level}
-vsupply supply 0 dc {self.vdd:g} ac 1
-rsupply supply vio 0.5
-
-* default trim code 8, pins through 10 kOhm
-rtrim0 trim0 0 10k
-rtrim1 trim1 0 10k
-rtrim2 trim2 0 10k
-rtrim3 trim3 vout 10k
-
-* output capacitor and load, and a probe for the output resistance
-cout vout esr 1u
-resr esr 0 0.1
-rload vout 0 {load:g}
-iprobe vout 0 dc 0 ac 0
-
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
-
-.control
-set num_threads=1
-{{start}}
-op
-write levels_op.raw {' '.join(LEVELS.values())}
-
-* Take line gain and output resistance at 1 Hz, where the psrr bench reads its
-* DC figure. A tf analysis would not start from the transient, and lands in
-* another state of the start-up circuit.
-ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
-write levels_line.raw v(vout)
-alter @vsupply[acmag] = 0
-alter @iprobe[acmag] = 1
-ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
-write levels_load.raw v(vout)
-.endc
-"""
-        self.clear("levels")
-        log, vectors = self.simulator.run_started("levels", "Whole regulator at its running point", body,
-                                                  raw="levels_op.raw")
-        levels = {net: one_value(vectors, probe, "running point") for net, probe in LEVELS.items()}
-        if not levels["vref"] > BANDGAP_MIN:
-            raise SimulationError(f"bandgap current absent at the running point: vref = {levels['vref']:.4g} V")
-
-        line = one_value(read_fresh(self.folder / "levels_line.raw"), "v(vout)", "line run", complex)
-        impedance = one_value(read_fresh(self.folder / "levels_load.raw"), "v(vout)", "load run", complex)
-        levels["psrr_dc_db"], levels["output_resistance"] = line_and_load(line, impedance, load)
-        return levels
 
     def reference_body(self, control):
         levels = self.levels
@@ -484,21 +418,21 @@ write divider_noise.raw
 _runs = weakref.WeakKeyDictionary()
 
 
-def block_runs(simulator):
+def block_runs(simulator, levels):
     if simulator not in _runs:
-        _runs[simulator] = BlockRuns(simulator)
+        _runs[simulator] = BlockRuns(simulator, levels)
     return _runs[simulator]
 
 
 # Figures for the command bench
 
-def reference_figures(simulator, psrr_dc_db, output_resistance):
+def reference_figures(simulator, levels, psrr_dc_db, output_resistance):
     """Error budget after a 27 C trim, with the block figures behind it.
 
-    Line and load regulation come from the PSRR model's DC rejection and
-    output resistance; the whole regulator's own figures are printed beside them.
+    levels are the whole regulator's net levels at 10 mA. Line and load
+    regulation come from the PSRR model's DC rejection and output resistance.
     """
-    runs = block_runs(simulator)
+    runs = block_runs(simulator, levels)
     levels, drift = runs.levels, runs.reference["drift"]
     amplifier, ratios = runs.amplifier, runs.divider["ratio"]
 
@@ -528,8 +462,6 @@ def reference_figures(simulator, psrr_dc_db, output_resistance):
         "model_divider_ratio": ratios[8][runs.temp],
         "model_trim_step_pct": (ratios[8][runs.temp] / ratios[9][runs.temp] - 1) * 100,
         "model_output_resistance_mohm": output_resistance * 1e3,
-        "transistor_psrr_1hz_db": levels["psrr_dc_db"],
-        "transistor_output_resistance_mohm": levels["output_resistance"] * 1e3,
     }
     return figures
 
@@ -541,9 +473,9 @@ def loop_input_gain(psrr_parameters):
     return noise.closed_loop_gain(psrr_parameters["beta"], psrr_parameters["loop_gain"])
 
 
-def noise_figures(simulator, psrr_parameters):
+def noise_figures(simulator, levels, psrr_parameters):
     """Integrated output noise, 10 Hz to 100 kHz, and each block's share, the largest first."""
-    runs = block_runs(simulator)
+    runs = block_runs(simulator, levels)
     frequency, inputs = runs.noise_inputs()
     total, contributors, density = noise.output_noise(frequency, inputs, loop_input_gain(psrr_parameters))
 

@@ -240,16 +240,6 @@ def test_mismatch_header_without_mos():
 
 # Raw values
 
-def test_line_and_load():
-    psrr, resistance = model_references.line_and_load(1e-3 + 1e-5j, 0.1, 120)
-    assert psrr == pytest.approx(60, abs=1e-3)
-    assert resistance == pytest.approx(1 / (1 / 0.1 - 1 / 120), rel=1e-9)
-    with pytest.raises(SimulationError):
-        model_references.line_and_load(0.5, 0.1, 120)
-    with pytest.raises(SimulationError):
-        model_references.line_and_load(1e-3, 100, 120)
-
-
 def test_servo_offset():
     vectors = {"v(inp)": np.array([0.8]), "v(inn)": np.array([0.7993]), "v(ea)": np.array([1.43])}
     assert model_references.servo_offset(vectors, 1.428, "amp") == pytest.approx(0.7e-3, rel=1e-6)
@@ -261,6 +251,19 @@ def test_servo_offset():
         model_references.servo_offset({**vectors, "v(inn)": np.array([np.nan])}, 1.428, "amp")
     with pytest.raises(SimulationError):
         model_references.servo_offset({"v(inp)": np.array([0.8]), "v(ea)": np.array([1.43])}, 1.428, "amp")
+
+
+# Running levels must be complete and from a running core
+def test_levels_checked(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=3.3\n")
+    simulator = model_references.Simulator(header, header, tmp_path)
+    levels = {net: 1.0 for net in model_references.LEVEL_NETS}
+    assert model_references.BlockRuns(simulator, levels).levels["vref"] == 1.0
+    with pytest.raises(SimulationError, match="lack"):
+        model_references.BlockRuns(simulator, {net: 1.0 for net in model_references.LEVEL_NETS[1:]})
+    with pytest.raises(SimulationError, match="bandgap"):
+        model_references.BlockRuns(simulator, {**levels, "vref": 0.09})
 
 
 def test_missing_raw(tmp_path):
@@ -277,7 +280,7 @@ class StandInSimulator:
 
 class StandInRuns:
     temp = 27.0
-    levels = {"vref_f": VREF_F, "psrr_dc_db": 60.0, "output_resistance": 0.12}
+    levels = {"vref_f": VREF_F}
     reference = {"drift": {-40.0: {"vref": 0.8008}, 27.0: {"vref": 0.8}, 85.0: {"vref": 0.7996}}}
     reference_samples = seeded_references(0.001)
     amplifier = {"offset": {-40.0: 0.2e-3, 27.0: 0.0, 85.0: 1e-3}, "samples": alternating_samples(1e-3)}
@@ -288,7 +291,7 @@ class StandInRuns:
 def test_reference_figures(tmp_path):
     simulator = StandInSimulator(tmp_path)
     model_references._runs[simulator] = StandInRuns()
-    figures = model_references.reference_figures(simulator, psrr_dc_db=60.0, output_resistance=0.12)
+    figures = model_references.reference_figures(simulator, {}, psrr_dc_db=60.0, output_resistance=0.12)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -159,7 +159,7 @@ def test_noise_figures(tmp_path):
     simulator = StandInSimulator(tmp_path)
     model_references._runs[simulator] = StandInRuns()
     parameters = {"beta": 2 / 3, "loop_gain": lambda frequency: np.full(np.shape(frequency), 1e6)}
-    figures = model_references.noise_figures(simulator, parameters)
+    figures = model_references.noise_figures(simulator, {}, parameters)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     assert list(figures) == ["model_noise_uvrms", "model_noise_bandgap_core_uvrms", "model_noise_divider_uvrms"]
@@ -169,7 +169,7 @@ def test_noise_figures(tmp_path):
 
     # The closed-loop gain, when given, takes precedence
     parameters["closed_loop_vref_gain"] = lambda frequency: np.full(np.shape(frequency), 3.0)
-    assert model_references.noise_figures(simulator, parameters)["model_noise_uvrms"] == pytest.approx(
+    assert model_references.noise_figures(simulator, {}, parameters)["model_noise_uvrms"] == pytest.approx(
         2 * figures["model_noise_uvrms"], rel=1e-4)
 
     # The density file gives every frequency in nV/rtHz
