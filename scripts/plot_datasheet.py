@@ -325,7 +325,8 @@ def plot_noise(runs, corner, model, out):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the runs' own output files.")
     parser.add_argument("--runs", default="build/signoff/plavr.sim.{bench}",
-                        help="run folder of a bench, with {bench} for its name (default: the folders of 'make')")
+                        help="run folder holding spec/BENCH, with {bench} for the bench's name where each bench "
+                             "has its own (default: the folders of 'make'), or one folder of 'signoff run'")
     parser.add_argument("--curves", default="build/curves/run", help="run folder of 'make curves'")
     parser.add_argument("--model", default="build/signoff/plavr.sim.model/spec/model/tt",
                         help="folder of the model bench's curve files; its curves are drawn only when it exists")
@@ -336,9 +337,6 @@ def arguments(argv=None):
 
 def main(argv=None):
     options = arguments(argv)
-    if "{bench}" not in options.runs:
-        raise PlotError(f"--runs {options.runs!r} has no {{bench}}")
-
     def runs(bench):
         return Path(options.runs.format(bench=bench)) / "spec" / bench
 

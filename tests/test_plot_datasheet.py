@@ -114,6 +114,13 @@ def test_missing_run_stops_the_plots(tmp_path):
                              "--model", str(tmp_path / "model"), "--out", str(tmp_path / "out")])
 
 
+def test_one_run_folder_for_every_bench(tmp_path):
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    with pytest.raises(PlotError, match="missing run folder .*run/spec/psrr"):
+        plot_datasheet.main(["--runs", str(tmp_path / "run"), "--curves", str(tmp_path / "curves"),
+                             "--model", str(tmp_path / "model"), "--out", str(tmp_path / "out")])
+
+
 def test_psrr_curve_drawn(tmp_path):
     for esr in ("0.01", "0.5"):
         folder = tmp_path / "psrr" / "spec" / "psrr" / f"tt_esr_{esr}"
