@@ -15,8 +15,8 @@ rail lifts the output from zero and then lets go.
 Every figure in this datasheet names the run that made it. The bandgap core is
 drawn, and each simulated figure comes from its extracted netlist together
 with the other blocks as schematics with estimated wire loads, in ngspice 45
-on the PDK's models. Figures that the Python model will give are marked
-*model run pending* until that run exists.
+on the PDK's models. Figures marked *model* come from the Python model of
+the model bench, whose parameters come from block runs at the same corner.
 
 Block diagram
 -------------
@@ -167,7 +167,7 @@ neighbour code 11 gives 1.1650 / (1 - 0.024) = 1.1936 V, which is further from
 1.200 V, so you store code 12. The residual error is +0.29%, inside the worst
 half step of 0.42%.
 
-At tt the trim search of the regulation bench read 1.19589 V at code 8 and
+At tt the trim search of the regulation bench read 1.19588 V at code 8 and
 1.20573 V at code 9 (``signoff sim signoff/plavr.toml regulation --corner tt
 --samples 0``, extracted core), and kept code 8. It reads 1 ms after
 start-up, so its readings lie a little below the settled value that the
@@ -236,35 +236,35 @@ specification bounds only the other side.
      - -40 to 85 C, 2.7 to 3.6 V, 0 and 10 mA, 8 mismatch samples at tt
      -
      - 0.303 (no mismatch)
-     - 0.634 (sample 2)
+     - 0.828 (sample 2)
      - at most 2.5
      - CI, tt
    * - Output error after the trim, error budget (%)
-     - as above
+     - as above, worst-case sum of the terms (root-sum-square 0.77 to 0.79)
      -
-     -
-     - model run pending
+     - 1.23
+     - 1.28 (ss_cold)
      - at most 2.5
      - model
    * - Output error at code 8, untrimmed (%)
      - as above
      -
      - 0.303 (no mismatch)
-     - 2.96 (sample 7)
+     - 3.64 (sample 5)
      - reported
      - CI, tt
    * - Start-up settling to 2% (us)
      - from the rail reaching 2.7 V, 10 us and 1 ms ramps, 0 and 10 mA
      -
-     - 65.7
-     - 85.3 (ss_cold, 10 mA, 10 us ramp)
+     - 68.6
+     - 90.7 (ss_cold, 10 mA, 10 us ramp)
      - at most 200
      - CI, tt
    * - Start-up settling with mismatch (us)
      - ss_cold, 10 us ramp, no load, 8 samples
      -
      -
-     - 95.2 (sample 7)
+     - 100.7 (sample 7)
      - at most 200
      - CI
    * - Peak output during start-up (V)
@@ -283,37 +283,37 @@ specification bounds only the other side.
      - CI, tt
    * - Bandgap loop phase margin (deg)
      - 0 and 10 mA
-     - 65.7 (ss_cold, no load)
+     - 65.6 (ss_cold, no load)
      - 69.3
      -
      - at least 50
      - CI, tt
    * - PSRR at DC (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
-     - 57.9 (ss_cold, 10 mOhm)
-     - 70.6
+     - 56.1 (ss_cold, 10 mOhm)
+     - 70.7
      -
      - at least 50
      - CI, tt
    * - PSRR at 100 kHz (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
      - 46.5 (ss_cold, 10 mOhm)
-     - 48.4
+     - 48.3
      -
      - at least 25
      - CI, tt
    * - PSRR at 100 kHz, model (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
-     -
-     - model run pending
+     - 46.7 (ss_cold, 10 mOhm)
+     - 47.9
      -
      - at least 25
      - model
    * - Model PSRR against transistors at 100 kHz (dB)
      - 10 mA
      -
-     -
-     - model run pending
+     - 0.43
+     - 0.43 (tt)
      - at most 3
      - model
    * - Load step undershoot (mV)
@@ -326,7 +326,7 @@ specification bounds only the other side.
    * - Line step deviation (mV)
      - 2.7 to 3.6 V and back in 1 us, 10 mA, ESR 0.1 Ohm
      -
-     - 4.76
+     - 4.77
      -
      - reported
      - curves
@@ -345,10 +345,10 @@ specification bounds only the other side.
      - at most 150 (stretch, not met)
      - CI, tt
    * - Output noise, 10 Hz to 100 kHz, model (uVrms)
-     - 0 and 10 mA
+     - 10 mA
      -
-     - model run pending
-     -
+     - 354
+     - 380 (ss_cold)
      - at most 150 (stretch)
      - model
    * - Output short, settled rail current (mA)
@@ -361,9 +361,9 @@ specification bounds only the other side.
      - short
    * - Output short, peak rail current (mA)
      - short closing over 1 us
-     - 60.7 (ff, 2.7 V, 85 C)
+     - 60.2 (ff, 2.7 V, 85 C)
      -
-     - 79.8 (ff_hot, 10 mA)
+     - 77.9 (ff_hot, 10 mA)
      - reported
      - short
 
@@ -383,6 +383,108 @@ voltage kT/q ln 8 = 53.8 mV across R_ptat of six 11.1 kOhm units, shared by
 npn13G2 model header, but inside the model's measured Gummel range, so the
 drift figure rests on the model's extrapolation there.
 
+Error budget and noise
+----------------------
+
+The model bench (``model`` in ``signoff/plavr.toml``, run by CI at every
+corner) takes the amplifier's gain, poles and lag zero, the pass device's
+small-signal parameters, the gate's coupling to vio, the divider ratio and
+trim step, the reference drift, the amplifier offset and the noise densities
+from block runs at that corner, and predicts the supply rejection, the
+output error after the trim and the output noise. Its rejection at 100 kHz
+lies within 0.43 dB of the transistors at every corner (row model_psrr).
+
+The output error after a 27 C trim, in percent of 1.2 V, from -40 to 85 C,
+2.7 to 3.6 V and 0 to 10 mA (model). The mismatch terms are three sigma of
+eight seeds, taken after the trim. The regulation bench's transistor figure
+is 0.83% worst over eight mismatch samples at tt (CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reference drift
+     - 0.074
+     - 0.045
+     - 0.041
+   * - Reference mismatch drift
+     - 0.665
+     - 0.674
+     - 0.654
+   * - Amplifier offset drift
+     - 0.011
+     - 0.015
+     - 0.011
+   * - Amplifier offset mismatch drift
+     - 0.031
+     - 0.033
+     - 0.030
+   * - Divider ratio drift
+     - 0.001
+     - 0.001
+     - 0.000
+   * - Trim quantisation, half a step
+     - 0.400
+     - 0.400
+     - 0.400
+   * - Line regulation, 2.7 to 3.6 V
+     - 0.014
+     - 0.069
+     - 0.022
+   * - Load regulation, 0 to 10 mA
+     - 0.032
+     - 0.045
+     - 0.038
+   * - Worst case (sum)
+     - 1.23
+     - 1.28
+     - 1.20
+   * - Root sum of squares
+     - 0.78
+     - 0.79
+     - 0.77
+
+The output noise from 10 Hz to 100 kHz at 10 mA, in uVrms, with the share of
+each block (model). The noise bench gives 354, 380 and 335 uVrms on the
+transistors (CI). Nearly all of it is flicker noise of the core's PMOS mirror
+below the 8.8 kHz corner of the reference filter, so the filter cannot
+remove it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bandgap_core
+     - 325
+     - 362
+     - 295
+   * - bandgap_amp
+     - 128
+     - 106
+     - 150
+   * - error_amp
+     - 40
+     - 36
+     - 43
+   * - ref_filter
+     - 27
+     - 23
+     - 31
+   * - divider
+     - 20
+     - 21
+     - 18
+   * - Total
+     - 354
+     - 380
+     - 335
+
 Area
 ----
 
@@ -395,47 +497,55 @@ regulator is not known.
 Curves
 ------
 
-All curves are redrawn from the runs' own output files by ``make``, ``make
-curves`` and then ``make plots``.
+You redraw the curves with ``make plots`` from the output files of the runs
+of ``make`` and ``make curves``, or from the folder of a whole ``signoff
+run`` (``RUNS=build/signoff/plavr``). The pictures here come from the run
+named in each caption.
 
 .. figure:: psrr.png
 
-   Supply rejection at 10 mA for both ends of the ESR range. Run ``signoff
-   sim signoff/plavr.toml psrr --corner tt``, extracted core.
+   Supply rejection at 10 mA for both ends of the ESR range. Run ``signoff run
+   signoff/plavr.toml``, tt corner, extracted core.
+
+.. figure:: psrr_model.png
+
+   Supply rejection at 10 mA, transistors against the model, for both ends of
+   the ESR range. Run ``signoff run signoff/plavr.toml`` (the psrr curves of
+   the model bench at tt), extracted core and model.
 
 .. figure:: loop_gain.png
 
    Loop gain of the regulation loop at no load, 1 mA and 10 mA with 0.1 Ohm
    ESR, from the Tian probe between the error amplifier and the buffer. Run
-   ``signoff sim signoff/plavr.toml loop --corner tt``, extracted core.
+   ``signoff run signoff/plavr.toml``, tt corner, extracted core.
 
 .. figure:: startup.png
 
-   Start-up from zero with the rail reaching 2.7 V after 10 us (left) and
-   1 ms (right) and going on to 3.3 V, at no load and 10 mA. The dotted line
-   marks the rail reaching 2.7 V. Run ``signoff sim signoff/plavr.toml
-   startup --corner tt``, extracted core.
+   Start-up from zero with the rail reaching 2.7 V after 10 us (left) and 1 ms
+   (right) and going on to 3.3 V, at no load and 10 mA. The dotted line marks
+   the rail reaching 2.7 V. Run ``signoff run signoff/plavr.toml``, tt corner,
+   extracted core.
 
 .. figure:: loadstep.png
 
    Load step from 0.1 to 10 mA in 100 ns at 900 us after start-up, for both
    ends of the ESR range. The slow rise after the undershoot is the lag
-   network's tail. Run ``signoff sim signoff/plavr.toml loadstep --corner
-   tt``, extracted core.
+   network's tail. Run ``signoff run signoff/plavr.toml``, tt corner,
+   extracted core.
 
 .. figure:: linestep.png
 
-   Rail stepped from 2.7 to 3.6 V in 1 us and back 400 us later, at 10 mA
-   with 1 uF and 0.1 Ohm ESR, from the state that a 3 ms start-up reaches.
-   The lower plot is vout less its level just before the first step. The
-   rising step gives 4.76 mV and the falling step 4.29 mV. Run ``make
-   curves`` (the linestep bench at tt), extracted core.
+   Rail stepped from 2.7 to 3.6 V in 1 us and back 400 us later, at 10 mA with
+   1 uF and 0.1 Ohm ESR, from the state that a 3 ms start-up reaches. The
+   lower plot is vout less its level just before the first step. The rising
+   step gives 4.77 mV and the falling step 4.30 mV. Run ``make curves`` (the
+   linestep bench at tt), extracted core.
 
 .. figure:: drift.png
 
    Reference and output against temperature at no load, each as its change
-   from 27 C. Run ``signoff sim signoff/plavr.toml drift --corner tt``,
-   extracted core.
+   from 27 C. Run ``signoff run signoff/plavr.toml``, tt corner, extracted
+   core.
 
 .. figure:: trim.png
 
@@ -446,8 +556,9 @@ curves`` and then ``make plots``.
 
 .. figure:: noise.png
 
-   Output noise density at no load and 10 mA, from ``.noise``. Run
-   ``signoff sim signoff/plavr.toml noise --corner tt``, extracted core.
+   Output noise density at no load and 10 mA, from ``.noise``, and the model's
+   density at 10 mA. Run ``signoff run signoff/plavr.toml``, tt corner,
+   extracted core.
 
 .. figure:: bandgap_core_layout.png
 
@@ -472,8 +583,8 @@ Start-up
    starts. Once a detector npn13G2 conducts, a hold timer runs, then the
    start-up lets go and vout relaxes to 1.2 V with a time constant near
    20 us. In the CI start-up runs vout at the release lay between 0.65 and
-   1.16 V. The output settles within 2% no later than 85.3 us after the rail
-   reaches 2.7 V (95.2 us with mismatch at ss_cold). With a 1 ms ramp the
+   1.16 V. The output settles within 2% no later than 90.7 us after the rail
+   reaches 2.7 V (100.7 us with mismatch at ss_cold). With a 1 ms ramp the
    output has settled before the rail reaches 2.7 V. The start-up re-engages
    whenever the core current collapses, after an output short or a rail dip.
    Start-up is simulated at code 8 only. No bench has yet started the
@@ -490,11 +601,10 @@ Output short
    path sets the settled limit and an unfiltered path, tripping 0.3 V higher
    on the same sense node, bounds the first microsecond. With vout shorted
    to ground through 10 mOhm for 200 us, the settled rail current is 41.7
-   to 47.2 mA, the first peak 60.7 to 79.8 mA, and the pass VSG stays at
-   2.38 V or less. After the short vout is back within 2% in 50 to 68 us and
-   peaks at 1.207 V. One bound is open: at ff_hot and no load a start-up
-   device sees 3.601 V from drain to source for a few microseconds after the
-   release, against 3.6 V (``make short``, results in
+   to 47.2 mA, the first peak 60.2 to 77.9 mA, and the pass VSG stays at
+   2.38 V or less. No sg13_hv gate-source voltage passes 2.54 V and no
+   terminal pair passes the 3.6 V rail. After the short vout is back within
+   2% in 50 to 68 us and peaks at 1.207 V (``make short``, results in
    ``doc/shorted_output.rst``).
 
 Slow tail after steps

@@ -45,32 +45,34 @@ where it occurs. The two short-circuit rows come from `make short`. The
 typical column is the worst figure at tt from `signoff sim signoff/plavr.toml
 BENCH --corner tt` (the regulation bench without mismatch samples), and the
 line step comes from `make curves` at tt. Every run simulates the extracted
-core. The model rows wait for the model bench, which is not built yet.
+core. The model rows come from the model bench `model`, which CI runs at
+every corner: a Python model whose parameters come from block runs at the
+same corner.
 
 | Row | Limit | Worst figure | Where | Typical (tt) | Status |
 |---|---|---|---|---|---|
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
 | Quiescent current (function.iq_ua) | at most 60 uA at tt | 34.2 uA | tt, no load | 34.2 uA | met |
-| Output error after trim (regulation.error_pct) | at most 2.5% | 0.634% | tt, sample 2 of 8 | 0.303% without mismatch | met |
-| Output error after trim, model budget | at most 2.5% | model run pending | | | pending, model not built |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | 2.96% | tt, sample 7 of 8 | 0.303% without mismatch | reported |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | 85.3 us | ss_cold, 10 mA, 10 us ramp | 65.7 us | met |
-| Start-up at ss_cold with mismatch (project row) | at most 200 us | 95.2 us | ss_cold, sample 7 of 8 | | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | 0.828% | tt, sample 2 of 8 | 0.303% without mismatch | met |
+| Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | 1.28% | ss_cold, worst-case sum | 1.23% | met (model) |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | 3.64% | tt, sample 5 of 8 | 0.303% without mismatch | reported |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | 90.7 us | ss_cold, 10 mA, 10 us ramp | 68.6 us | met |
+| Start-up at ss_cold with mismatch (project row) | at most 200 us | 100.7 us | ss_cold, sample 7 of 8 | | met |
 | Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
 | Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | 69.2 deg | met |
-| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.7 deg | ss_cold, no load | 69.3 deg | met |
-| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.9 dB | ss_cold, 10 mOhm | 70.6 dB | met |
-| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.4 dB | met |
-| PSRR at 100 kHz, model | at least 25 dB | model run pending | | | pending, model not built |
-| Model against transistors (model.psrr_error_db) | at most 3 dB | model run pending | | | pending, model not built |
+| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.6 deg | ss_cold, no load | 69.3 deg | met |
+| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.1 dB | ss_cold, 10 mOhm | 70.7 dB | met |
+| PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
+| PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | 46.7 dB | ss_cold, 10 mOhm | 47.9 dB | met (model) |
+| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | 0.43 dB | tt | 0.43 dB | met |
 | Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
-| Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.76 mV | reported |
+| Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV | reported |
 | Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
 | Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | 354 uV | stretch, missed at every corner |
-| Output noise, model | at most 150 uV (stretch) | model run pending | | | pending, model not built |
+| Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | 380 uV | ss_cold | 354 uV | stretch, missed (model) |
 | Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA | ff, 2.7 and 3.6 V, 85 C | | met |
-| Peak current into a shorted output (`make short`) | reported | 60.7 to 79.8 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.7 deg | ss_cold, no load | | pending, see below |
+| Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.6 deg | ss_cold, no load | | pending, see below |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
@@ -123,8 +125,8 @@ present, and runs `make test`. On a clean clone, `make test` in CI took 1253 s (
 | `cells/` | one subcircuit a file; `plavr.spice` is the top level (`plavr`, and `plavr_open` with both loops opened at block ports for loop probes) |
 | `benches/` | one ngspice deck a bench |
 | `layout/` | the Magic script of the drawn bandgap core and the step that adds the rhigh layers Magic leaves out |
-| `scripts/` | the regulation command bench, the shorted-output and crossing runs, the netlist generators, the layout rule scripts and helpers |
-| `model/` | the trim law and the trim search |
+| `scripts/` | the command benches (regulation, drift, model, and the runner that retakes a stalled start for the static decks), the shared ngspice runner and raw-file reader, the shorted-output, crossing and curve runs, the netlist generators, the layout rule scripts and the plots |
+| `model/` | the Python model (supply rejection, error budget, noise, fits of block curves) and the trim law and search |
 | `signoff/` | the two sign-off configurations, the locked limits copies and `pending` |
 | `tests/` | pytest tests; `tests/cases/` holds the stand-in circuits and drawn layout cases with known answers, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design notes, shorted-output and crossing results |
