@@ -37,6 +37,47 @@ Output noise is about twice the stretch limit
    to 35 ppm/C at ff_hot and lost headroom at ss_cold, so it was not kept.
    The stretch row output_noise stays unmet.
 
+Flicker noise needs a mirror 64 times larger
+   The core mirror xm1 to xm4 is now 64u/32u (2048 um2 a device), and the
+   bandgap amplifier's input pair is 30u/15u and its load 12u/24u, so every
+   W/L and every current stays as it was. Wide devices are split into
+   fingers no wider than 10 um, because the kit's PSP model loses its width
+   scaling on wider fingers (at tt, a 56u/28u PMOS in one finger carries
+   0.40 of the current of seven 8 um fingers). The noise figures are from
+   ``signoff sim signoff/plavr.toml noise --corner ss_cold`` (then tt and
+   ff_hot) with ``--schematic``:
+
+   =======  ===========  ===========  ============  ============
+   Corner   Main, 0 mA   Main, 10 mA  Larger, 0 mA  Larger, 10 mA
+   =======  ===========  ===========  ============  ============
+   ss_cold  356.4 uV     375.8 uV     96.4 uV       128.4 uV
+   tt       320.7 uV     350.3 uV     95.0 uV       139.0 uV
+   ff_hot   292.9 uV     332.5 uV     93.8 uV       147.9 uV
+   =======  ===========  ===========  ============  ============
+
+   The mirror alone follows the 1/sqrt(area) law. Runs at 128 and 512 um2,
+   with the amplifier as it was, predict the 32 and 1152 um2 runs within 3%,
+   but leave a floor of 158, 172 and 192 uV at 10 mA at ss_cold, tt and
+   ff_hot, made of the amplifier's flicker noise and the white noise of the
+   core and the amplifier. At no load the mirror alone would need 1024 um2
+   (ff_hot). With the larger devices, bgloop gives 73.5 degrees worst
+   (ss_cold, no load, against 64.6), startup settles in 137 us at ss_cold
+   and in 161 us with mismatch (against 90 and 110), drift is 6.4, 13.4
+   and 41.6 ppm/C at tt, ss_cold and ff_hot (against 6.5, 3.9 and 3.5), and
+   function gives 34.2 uA of quiescent current at tt (against 34.3), all
+   from ``signoff sim`` with ``--schematic``. The drift rises because the
+   thin-oxide gates leak about 5.5 nA a device at ff_hot into the gate line,
+   which the amplifier balances with a 1.3 mV offset.
+
+   The drawn core places the mirror as eight 4u/4u units in one ABCDDCBA
+   row of about 44 by 7 um. At the larger size it needs 32 fingers of
+   8u/32u, about 15000 um2 at the same overheads, so the core would grow
+   from 9732 to roughly 24000 um2 (an estimate, not drawn). The amplifier's
+   gate area goes from 164 to 1476 um2. Until the core is redrawn its LVS
+   fails, and with the drawn core and the larger amplifier the noise and
+   bgloop runs at ss_cold and 10 mA start in the zero-current state
+   (``signoff sim`` without ``--schematic``, extracted core).
+
 Tuning segments could not be drawn as units
    The short segments that tuned K and R_out / R_ctat (3.0 and 3.7 um
    beside 7.4 um units) cannot be interleaved with the other units in a
