@@ -69,6 +69,13 @@ end
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=ugf_hz
 let pm_deg = 180 + phase_deg
+
+* a phase above 0 deg at the crossover (a right-half-plane pole, or a wrap
+* that the shift above missed) leaves no margin to read
+if phase_deg > 0
+  echo "Error: loop phase at the crossover is above 0 deg, so the margin is undecided"
+  quit 1
+end
 print pm_deg
 .endc
 .end

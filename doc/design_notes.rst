@@ -38,9 +38,12 @@ Output noise is about twice the stretch limit
    The stretch row output_noise stays unmet.
 
 Flicker noise needs a mirror 64 times larger
-   The core mirror xm1 to xm4 is now 64u/32u (2048 um2 a device), and the
-   bandgap amplifier's input pair is 30u/15u and its load 12u/24u, so every
-   W/L and every current stays as it was. Wide devices are split into
+   The model puts 325 of the 354 uVrms at tt and 10 mA in the core and 128
+   in the bandgap amplifier, nearly all flicker noise, so the attempt at the
+   stretch row enlarged those devices on the schematic: the core mirror xm1
+   to xm4 went to 64u/32u (2048 um2 a device), and the bandgap amplifier's
+   input pair to 30u/15u and its load to 12u/24u, so every W/L and every
+   current stayed as it was. Wide devices are split into
    fingers no wider than 10 um, because the kit's PSP model loses its width
    scaling on wider fingers (at tt, a 56u/28u PMOS in one finger carries
    0.40 of the current of seven 8 um fingers). The noise figures are from
@@ -76,7 +79,19 @@ Flicker noise needs a mirror 64 times larger
    gate area goes from 164 to 1476 um2. Until the core is redrawn its LVS
    fails, and with the drawn core and the larger amplifier the noise and
    bgloop runs at ss_cold and 10 mA start in the zero-current state
-   (``signoff sim`` without ``--schematic``, extracted core).
+   (``signoff sim`` without ``--schematic``, extracted core). The larger
+   devices were therefore not kept, and the stretch row output_noise stays
+   unmet (380 uVrms worst). Meeting it needs the core redrawn at about 2.5
+   times its area, a bandgap amplifier of nine times its gate area, and a
+   new look at the start-up and at the drift at ff_hot.
+
+Margin read above 180 degrees
+   In two trial circuits of the attempt above, the loop bench read margins
+   of 424 to 438 degrees, which the row took as met: the phase at the
+   crossover lay above 0 degrees, and 180 plus that phase is no margin.
+   Both loop benches now stop with an error when the phase at the crossover
+   is above 0 degrees (a stand-in with a right-half-plane first pole reads
+   +52 degrees there and fails).
 
 Tuning segments could not be drawn as units
    The short segments that tuned K and R_out / R_ctat (3.0 and 3.7 um

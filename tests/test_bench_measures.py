@@ -86,6 +86,20 @@ def test_phase_margin_of_positive_feedback_is_not_passed(tmp_path):
     assert figures.get("pm_deg", 0) < 50
 
 
+# A right-half-plane first pole leads the phase above 0 deg at the crossover
+@pytest.mark.parametrize("bench", ["loop", "bgloop"])
+def test_phase_above_zero_is_not_a_margin(tmp_path, bench):
+    standin = (CASES / "standin_loop.spice").read_text()
+    for line in ("rpole1 n1 n2 1k", "rpole1_bg m1 m2 1k"):
+        assert line in standin
+        standin = standin.replace(line, line.replace(" 1k", " -1k"))
+    (tmp_path / "standin_rhp.spice").write_text(standin)
+    figures, log = run_bench(bench, tmp_path / "standin_rhp.spice", tmp_path,
+                             iload=0, esr=0.1, loop_sign=1, vref_level=0.8)
+    assert "margin is undecided" in log
+    assert "pm_deg" not in figures
+
+
 def test_loop_fails_without_core(tmp_path):
     _, log = run_bench("loop", "standin_loop.spice", tmp_path,
                        iload=0, esr=0.1, loop_sign=1, vref_level=0)
