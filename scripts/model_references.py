@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "scripts"):
         sys.path.insert(0, str(path))
 
 from model import budget, noise  # noqa: E402
+from model_blocks import WIRE_LOAD, subcircuits  # noqa: E402
 from ngspice_run import SimulationError, Simulator, read_raw  # noqa: E402
 
 TOP_LEVEL = ROOT / "cells" / "plavr.spice"
@@ -144,6 +145,17 @@ def block_densities(vectors, what):
     return {block: np.sqrt(value) for block, value in power.items()}
 
 
+def wire_loads(nets):
+    """The top level's wire loads on these nets, returned to ground, under the block deck's net names."""
+    instances = subcircuits(TOP_LEVEL.read_text())["plavr_open"][1]
+    loads = {instance.nets[0]: instance for instance in instances if instance.cell == WIRE_LOAD}
+    missing = sorted(set(nets) - set(loads))
+    if missing:
+        raise SimulationError(f"top level has no wire load on {', '.join(missing)}")
+    return "\n".join(" ".join([loads[net].name, name, "0", WIRE_LOAD, *loads[net].parameters])
+                     for net, name in nets.items())
+
+
 def servo_offset(vectors, ea_level, what):
     """Offset inp - inn of the amplifier that the servo holds at its running output level."""
     ea = one_value(vectors, "v(ea)", what)
@@ -210,13 +222,7 @@ vlag lag 0 dc {levels['lag']:.9g}
 vpgate pgate 0 dc {levels['pgate']:.9g}
 
 * wire loads as in the top level
-xwgate gate 0 cparasitic c=15f
-xwva va 0 cparasitic c=5f
-xwvref vref 0 cparasitic c=5f
-xwvreff vref_f 0 cparasitic c=8f
-xwicopy icopy 0 cparasitic c=10f
-xwvpre vpre 0 cparasitic c=8f
-xwpreset preset 0 cparasitic c=8f
+{wire_loads({net: net for net in ("gate", "va", "vref", "vref_f", "icopy", "vpre", "preset")})}
 
 .control
 set num_threads=1
@@ -304,10 +310,7 @@ lservo drive inn 1g
 cservo inn 0 1
 
 * wire loads as in the top level
-xwea ea 0 cparasitic c=10f
-xwtail tail 0 cparasitic c=8f
-xwvreff inp 0 cparasitic c=8f
-xwfb inn 0 cparasitic c=8f
+{wire_loads({"ea": "ea", "tail": "tail", "vref_f": "inp", "fb": "inn"})}
 
 .control
 set num_threads=1
@@ -375,7 +378,7 @@ vtrim2 trim2 0 dc 0
 vtrim3 trim3 0 dc {vout:.9g}
 
 xdivider vout trim0 trim1 trim2 trim3 fb 0 divider
-xwfb fb 0 cparasitic c=8f
+{wire_loads({"fb": "fb"})}
 
 .control
 set num_threads=1

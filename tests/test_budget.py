@@ -312,3 +312,11 @@ def test_reference_figures(tmp_path):
     assert len(lines) == len(expected) + 2
     name, value = lines[-1].split(",")
     assert float(value) == pytest.approx(figures["model_budget_pct"], rel=1e-4)
+
+
+# Wire loads come from the top level, under the block's own net names
+def test_wire_loads():
+    lines = model_references.wire_loads({"vref_f": "inp", "gate": "gate"}).splitlines()
+    assert lines == ["xwvreff inp 0 cparasitic c=8f", "xwgate gate 0 cparasitic c=15f"]
+    with pytest.raises(SimulationError, match="no wire load"):
+        model_references.wire_loads({"nowhere": "nowhere"})
