@@ -116,7 +116,7 @@ While you design, run one bench at one corner, for example
 `signoff sim signoff/plavr.toml loop --corner tt`.
 
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
-present, and runs `make test`. On a clean clone, `.ci/run` (which runs `make test`) took 1338 s (about 22 minutes) of wall time on 8 cores, most of it in `signoff run`.
+present, and runs `make test`. On a clean clone, `.ci/run` (which runs `make test`) took 1310 s (about 22 minutes) of wall time on 8 cores, most of it in `signoff run`.
 
 ## Layout of the repository
 
