@@ -7,12 +7,17 @@ CORE_CONFIG := signoff/bandgap_core.toml
 CORE_GDS := build/layout/bandgap_core.gds
 BENCHES := function startup loop bgloop psrr loadstep drift noise regulation model
 
-.PHONY: all table test pytest signoff netlists layout layout-rules plots clean short crossings curves
+.PHONY: all setup table test pytest signoff netlists layout layout-rules plots clean short crossings curves
 
 all: table
 
+# Bring in the Python packages for this interpreter and for the command
+# benches, which signoff starts as python3
+setup:
+	@bash scripts/setup_packages.sh $(PYTHON) python3
+
 # Run every bench at the typical corner and print the merged table
-table: layout
+table: setup layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench (tt)"; \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -20,9 +25,9 @@ table: layout
 	@$(PYTHON) scripts/table.py build/signoff/plavr.sim.*/spec/table.md
 
 # Everything that CI runs
-test: pytest layout-rules signoff
+test: setup pytest layout-rules signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -32,7 +37,7 @@ signoff: layout
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 # Measure the substrate-tie reach and the wide-line spaces on the drawn core
-layout-rules: layout
+layout-rules: setup layout
 	$(PYTHON) scripts/check_latchup.py $(CORE_GDS)
 	$(PYTHON) scripts/check_wide_space.py $(CORE_GDS)
 
@@ -62,7 +67,7 @@ RUNS ?= build/signoff/plavr.sim.{bench}
 CURVES_RUN ?= build/curves/run
 MODEL_RUN ?= build/signoff/plavr.sim.model/spec/model/tt
 
-plots: layout
+plots: setup layout
 	$(PYTHON) scripts/plot_datasheet.py --runs '$(RUNS)' --curves $(CURVES_RUN) --model $(MODEL_RUN)
 	$(PYTHON) scripts/plot_layout.py
 
