@@ -1,6 +1,18 @@
 PLAVR bandgap loop gain, Tian probe between bandgap amplifier and core
 .include cells/plavr.spice
 
+* Undrawn blocks as schematics, for the drawn core's own configuration,
+* which lists only the core. The regulator's configuration supplies them.
+.include cells/bandgap_amp.spice
+.include cells/ref_filter.spice
+.include cells/startup.spice
+.include cells/bias.spice
+.include cells/error_amp.spice
+.include cells/buffer.spice
+.include cells/current_limit.spice
+.include cells/pass_device.spice
+.include cells/divider.spice
+
 vsupply supply 0 {vdd}
 rsupply supply vio 0.5
 

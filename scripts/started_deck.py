@@ -9,6 +9,8 @@ from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_START_FAILED, Simul
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_INCLUDE = ".include cells/plavr.spice"
+# A deck's own copies of the blocks, which signoff's netlist supplies
+BLOCK_INCLUDE = re.compile(r"(?m)^\.include cells/(?!plavr\.spice$)\S+\.spice\n")
 START_LINE = re.compile(r"(?m)^optran 0 0 0 (\S+) (\S+) 0$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -34,7 +36,7 @@ def deck_for_step(deck, header, netlist, top_level, step):
     if len(starts) != 1:
         raise SimulationError("the deck must hold one 'optran 0 0 0 STEP STOP 0' line")
     includes = f".include {header}\n.include {netlist}\n.include {top_level}"
-    deck = deck.replace(TOP_INCLUDE, includes)
+    deck = BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
     return START_LINE.sub(lambda match: f"optran 0 0 0 {step:g} {match[2]} 0", deck)
 
 

@@ -102,6 +102,14 @@ def test_deck_for_step():
     assert "cells/plavr.spice" not in text
 
 
+def test_deck_drops_its_own_blocks():
+    deck = DECK.replace(".include cells/plavr.spice\n",
+                        ".include cells/plavr.spice\n.include cells/divider.spice\n.include cells/bias.spice\n")
+    text = started_deck.deck_for_step(deck, "/h.spice", "/n.spice", "/t.spice", 1e-6)
+    assert "cells/divider.spice" not in text and "cells/bias.spice" not in text
+    assert text.count(".include /t.spice") == 1
+
+
 @pytest.mark.parametrize("deck", [DECK.replace(".include cells/plavr.spice\n", ""),
                                   DECK.replace("optran 0 0 0 1.1u 3m 0\n", ""),
                                   DECK.replace("op\n", "optran 0 0 0 1u 3m 0\n")])

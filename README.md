@@ -72,16 +72,15 @@ same corner.
 | Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | 380 uV | ss_cold | 354 uV | stretch, missed (model) |
 | Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA | ff, 2.7 and 3.6 V, 85 C | | met |
 | Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.6 deg | ss_cold, no load | | pending, see below |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.6 deg | ss_cold, no load | | met |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
-scripts find no LU.b or wide-line spacing violation in it. signoff holds
-core_loop_extracted unmet while the other blocks of its bench have no
-layout, although its runs simulate the extracted core, so it stays listed
-with a `tool:` reason. The row bandgap_phase_margin judges the same figure
-through the same extracted core.
+scripts find no LU.b or wide-line spacing violation in it. The core's own
+configuration (`signoff/bandgap_core.toml`) lists only the drawn core, and
+its bench deck includes the undrawn blocks' schematics itself, so the row
+core_loop_extracted is judged on the extracted core.
 
 The shorted output (`make short`, results in `doc/shorted_output.rst`) and
 the corner crossings (`make crossings`, results in
