@@ -388,16 +388,22 @@ Error budget and noise
 
 The model bench (``model`` in ``signoff/plavr.toml``, run by CI at every
 corner) takes the amplifier's gain, poles and lag zero, the pass device's
-small-signal parameters, the gate's coupling to vio, the divider ratio and
-trim step, the reference drift, the amplifier offset and the noise densities
-from block runs at that corner, and predicts the supply rejection, the
+small-signal parameters, the gate's coupling to vio, the divider ratio at
+every trim code, the reference drift, the amplifier offset and the noise
+densities from block runs at that corner, and the output at no load from a
+second run of the whole regulator. It predicts the supply rejection, the
 output error after the trim and the output noise. Its rejection at 100 kHz
 lies within 0.43 dB of the transistors at every corner (row model_psrr).
 
 The output error after a 27 C trim, in percent of 1.2 V, from -40 to 85 C,
 2.7 to 3.6 V and 0 to 10 mA (model). The mismatch terms are three sigma of
-eight seeds, taken after the trim. The regulation bench's transistor figure
-is 0.83% worst over eight mismatch samples at tt (CI).
+eight seeds, taken after the trim. The trim term is half the largest output
+step between neighbouring codes, from the divider's fb / vout at all 16 codes
+at the corner's temperature, so it is the most that the nearest code can
+leave wherever the trim lands. The law alone gives steps of 0.76 to 0.85%.
+The load term is the DC move of the regulator's own output from the 10 mA
+trim load to no load. The regulation bench's transistor figure is 0.83% worst
+over eight mismatch samples at tt (CI).
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +432,7 @@ is 0.83% worst over eight mismatch samples at tt (CI).
      - 0.001
      - 0.001
      - 0.000
-   * - Trim quantisation, half a step
+   * - Trim quantisation, half the largest step
      - 0.400
      - 0.400
      - 0.400
@@ -434,7 +440,7 @@ is 0.83% worst over eight mismatch samples at tt (CI).
      - 0.014
      - 0.069
      - 0.022
-   * - Load regulation, 0 to 10 mA
+   * - Load regulation, 10 mA to no load
      - 0.032
      - 0.045
      - 0.038

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.trim import STEP, TARGET_V
+from model.trim import HIGHEST_CODE, LOWEST_CODE, TARGET_V
 
 # Trim conditions and the range swept after the trim
 TRIM_TEMP = 27.0
@@ -23,7 +23,7 @@ TERMS = {
     "offset_drift": "Amplifier offset drift",
     "offset_mismatch": f"Amplifier offset mismatch drift ({SIGMA_COVERAGE:g} sigma)",
     "divider_drift": "Divider ratio drift",
-    "trim_step": "Trim quantisation (half step)",
+    "trim_step": "Trim quantisation (half the largest step)",
     "line": "Line regulation",
     "load": "Load regulation",
 }
@@ -106,9 +106,36 @@ def divider_drift_pct(ratio):
     return worst({temp: (ratio[TRIM_TEMP] / value - 1) * 100 for temp, value in ratio.items()})
 
 
-def trim_step_pct(step=STEP):
-    """Half a trim step, the most that the nearest code can leave."""
-    return number(step, "trim step") / 2 * 100
+def code_ratios(ratios, what="divider ratio"):
+    """Divider ratios fb / vout {code: ratio} at every trim code."""
+    if not isinstance(ratios, dict) or not ratios:
+        raise BudgetError(f"{what}: no codes")
+    codes = range(LOWEST_CODE, HIGHEST_CODE + 1)
+    missing = [code for code in codes if code not in ratios]
+    if missing:
+        raise BudgetError(f"{what}: no ratio at codes {missing}")
+    extra = [code for code in ratios if code not in codes]
+    if extra:
+        raise BudgetError(f"{what}: codes outside {LOWEST_CODE} to {HIGHEST_CODE}: {extra}")
+    values = {code: number(ratios[code], f"{what} at code {code}") for code in codes}
+    if any(value <= 0 for value in values.values()):
+        raise BudgetError(f"{what}: a ratio is not positive")
+    return values
+
+
+def trim_steps(ratios):
+    """Relative output step from each code to the next, vout(k + 1) / vout(k) - 1."""
+    ratios = code_ratios(ratios)
+    steps = {code: ratios[code] / ratios[code + 1] - 1 for code in range(LOWEST_CODE, HIGHEST_CODE)}
+    falling = [code for code, step in steps.items() if step <= 0]
+    if falling:
+        raise BudgetError(f"output does not rise with the code from code {falling[0]} to {falling[0] + 1}")
+    return steps
+
+
+def trim_step_pct(ratios):
+    """Half the largest step between neighbouring codes, the most that the nearest code can leave."""
+    return max(trim_steps(ratios).values()) / 2 * 100
 
 
 def line_pct(psrr_dc_db):
@@ -118,13 +145,20 @@ def line_pct(psrr_dc_db):
     return swing * gain / TARGET_V * 100
 
 
-def load_pct(output_resistance):
-    """Output move from the trim load to the farther end of the load range."""
-    resistance = number(output_resistance, "output resistance")
-    if resistance < 0:
-        raise BudgetError(f"output resistance {resistance!r} is negative")
-    swing = max(abs(load - TRIM_LOAD) for load in LOAD_RANGE)
-    return swing * resistance / TARGET_V * 100
+def load_pct(vout):
+    """Output move from the trim load to the farther end of the load range, from vout {load: volts}."""
+    if not isinstance(vout, dict) or not vout:
+        raise BudgetError("load regulation: no load points")
+    levels = {number(load, "load"): number(value, f"vout at {load} A") for load, value in vout.items()}
+    missing = [load for load in (*LOAD_RANGE, TRIM_LOAD) if load not in levels]
+    if missing:
+        raise BudgetError(f"load regulation: no vout at {', '.join(f'{load * 1e3:g} mA' for load in missing)}")
+    outside = [load for load in levels if not LOAD_RANGE[0] <= load <= LOAD_RANGE[1]]
+    if outside:
+        raise BudgetError(f"load regulation: loads outside {LOAD_RANGE[0]:g} to {LOAD_RANGE[1]:g} A: {outside}")
+    if any(value <= 0 for value in levels.values()):
+        raise BudgetError("load regulation: a vout is not positive")
+    return worst({load: (value / levels[TRIM_LOAD] - 1) * 100 for load, value in sorted(levels.items())})
 
 
 # Sums
@@ -137,7 +171,7 @@ def root_sum_square_pct(terms):
     return math.sqrt(sum(number(value, name) ** 2 for name, value in terms.items()))
 
 
-def error_budget(vref, vref_samples, offset, offset_samples, vref_f, ratio, psrr_dc_db, output_resistance, step=STEP):
+def error_budget(vref, vref_samples, offset, offset_samples, vref_f, ratio, code_ratio, psrr_dc_db, load_vout):
     """Every term of the budget in percent, keyed as in TERMS."""
     return {
         "reference_drift": reference_drift_pct(vref),
@@ -145,7 +179,7 @@ def error_budget(vref, vref_samples, offset, offset_samples, vref_f, ratio, psrr
         "offset_drift": offset_drift_pct(offset, vref_f),
         "offset_mismatch": offset_mismatch_pct(offset_samples, vref_f),
         "divider_drift": divider_drift_pct(ratio),
-        "trim_step": trim_step_pct(step),
+        "trim_step": trim_step_pct(code_ratio),
         "line": line_pct(psrr_dc_db),
-        "load": load_pct(output_resistance),
+        "load": load_pct(load_vout),
     }

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from model import psrr  # noqa: E402
+from model import budget, psrr  # noqa: E402
 from model.budget import BudgetError  # noqa: E402
 from model.fit import FitError, fit_error  # noqa: E402
 from model.noise import NoiseError  # noqa: E402
@@ -120,9 +120,16 @@ def main():
         figures[name] = getattr(parameters, parameter) * scale
     figures.update(checks)
 
-    # Budget the output error, with line and load regulation from the model
-    budget_figures = reference_figures(simulator, runs.levels, figures["model_psrr_dc_db"],
-                                       psrr.output_resistance(parameters))
+    # Take vout at the other ends of the load range, the levels giving the trim load
+    load_vout = {budget.TRIM_LOAD: runs.levels["vout"]}
+    for load in budget.LOAD_RANGE:
+        if load != budget.TRIM_LOAD:
+            print(f"model: regulator at {load * 1e3:g} mA", flush=True)
+            load_vout[load] = runs.output(load, ESRS[0])
+    figures["model_output_resistance_mohm"] = psrr.output_resistance(parameters) * 1e3
+
+    # Budget the output error, with line regulation from the model
+    budget_figures = reference_figures(simulator, runs.levels, figures["model_psrr_dc_db"], load_vout)
 
     # Integrate the output noise at 10 mA, shaped by the model's closed loop
     noise_load = psrr.Load(LOAD_OHM, OUTPUT_CAPACITANCE, NOISE_ESR)

@@ -21,6 +21,9 @@ WIRE_LOAD = "cparasitic"
 GROUND = "0"
 AC_SWEEP = "ac dec 20 1 1meg"
 
+# Load resistor of the psrr bench, 10 mA at 1.2 V
+LOAD_ELEMENT = "rload"
+
 # Blocks of each run, by instance name in plavr_open. The start-up, bias and
 # filter touch both the reference and the gate path, so both runs hold them.
 REFERENCE_BLOCKS = ("xcore", "xbgamp", "xfilter", "xstartup", "xbias")
@@ -169,8 +172,11 @@ def servo_lines(input_net, output_net, levels):
     ]
 
 
-def regulator_circuit(bench_text, esr):
-    """Elements of the psrr bench, without its includes and its control block."""
+def regulator_circuit(bench_text, esr, load=None):
+    """Elements of the psrr bench, without its includes and its control block.
+
+    With a load in amperes, the bench's load resistor becomes a DC current sink.
+    """
     lines = bench_text.splitlines()[1:]
     for end, line in enumerate(lines):
         if line.strip().lower().startswith(".control"):
@@ -178,7 +184,22 @@ def regulator_circuit(bench_text, esr):
     else:
         raise SimulationError("psrr bench has no control block")
     circuit = [line for line in lines[:end] if not line.strip().lower().startswith(".include")]
+    if load is not None:
+        circuit = load_sink(circuit, load)
     return "\n".join([f".param esr={esr:g}", *circuit])
+
+
+def load_sink(circuit, load):
+    """Circuit lines with the load resistor swapped for a current sink of load amperes between its nodes."""
+    found = [index for index, line in enumerate(circuit) if line.lower().split()[:1] == [LOAD_ELEMENT]]
+    if len(found) != 1:
+        raise SimulationError(f"psrr bench holds {len(found)} load resistors {LOAD_ELEMENT}, not one")
+    words = circuit[found[0]].split()
+    if len(words) < 4:
+        raise SimulationError(f"garbled load line {circuit[found[0]]!r}")
+    circuit = list(circuit)
+    circuit[found[0]] = f"iload {words[1]} {words[2]} dc {load:.9g}"
+    return circuit
 
 
 # Runs
@@ -246,6 +267,27 @@ class BlockRuns:
             self.levels = levels
         frequency = sweep_frequencies(vectors, title)
         return frequency, vector(vectors, "v(vout)") / vector(vectors, "v(vio)")
+
+    def output(self, load, esr):
+        """Transistors' vout at a DC load current, started as the regulator runs are."""
+        name = f"regulator_load_{load * 1e3:g}ma"
+        title = f"PLAVR output at {load * 1e3:g} mA"
+        body = "\n".join([
+            regulator_circuit(self.bench_text, esr, load),
+            ".control",
+            "set num_threads=1",
+            "{start}",
+            "op",
+            f"write {name}.raw v(vout) {self.top.probes['vref']}",
+            ".endc",
+        ])
+        _, vectors = self.simulator.run_started(name, title, body, raw=f"{name}.raw")
+        vref = float(vector(vectors, self.top.probes["vref"])[0].real)
+        if not vref > BANDGAP_MIN:
+            raise SimulationError(f"{title}: bandgap core not running, vref = {vref:.4g} V")
+        vout = float(vector(vectors, "v(vout)")[0].real)
+        print(f"model: vout {vout:.6f} V at {load * 1e3:g} mA", flush=True)
+        return vout
 
     def check_levels(self, op, nets, tolerance, what):
         worst, where = 0.0, None

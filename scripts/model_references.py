@@ -14,6 +14,7 @@ for path in (ROOT, ROOT / "scripts"):
         sys.path.insert(0, str(path))
 
 from model import budget, noise  # noqa: E402
+from model.trim import DEFAULT_CODE, HIGHEST_CODE, LOWEST_CODE  # noqa: E402
 from model_blocks import WIRE_LOAD, subcircuits  # noqa: E402
 from ngspice_run import SimulationError, Simulator, read_raw  # noqa: E402
 
@@ -32,6 +33,9 @@ SWEEP_TEMPS = (budget.TEMP_RANGE[0], budget.TRIM_TEMP, budget.TEMP_RANGE[1])
 
 MISMATCH_SEEDS = tuple(range(1, 9))
 NOISE_SWEEP = "dec 20 10 100k"
+
+# Trim pins of the divider, trim0 the lowest bit
+TRIM_BITS = range(4)
 
 # Holds the error amplifier output at its running level through inn
 SERVO_GAIN = 100
@@ -162,6 +166,17 @@ def servo_offset(vectors, ea_level, what):
     if abs(ea - ea_level) > 0.01:
         raise SimulationError(f"{what}: servo left ea at {ea:.4f} V, not {ea_level:.4f} V")
     return one_value(vectors, "v(inp)", what) - one_value(vectors, "v(inn)", what)
+
+
+def trim_bit(code, bit):
+    return (code >> bit) & 1
+
+
+def divider_ratio(vectors, what):
+    vout = one_value(vectors, "v(vout)", what)
+    if not vout > 0:
+        raise SimulationError(f"{what}: vout is {vout:.4g} V")
+    return one_value(vectors, "v(fb)", what) / vout
 
 
 def noise_frequency(vectors, what):
@@ -359,25 +374,27 @@ set num_threads=1
 
     @cached_property
     def divider(self):
-        """Divider ratio at codes 8 and 9 over the sweep temperatures, and its noise at fb."""
+        """Divider ratio at code 8 over the sweep temperatures and at every code at the corner, and its noise at fb."""
         vout = self.levels["vout"]
-        print("model: divider at codes 8 and 9", flush=True)
-        points = []
-        for code in (8, 9):
-            if code == 9:
-                points.append(f"alter vtrim0 = {vout:.9g}")
-            points += [f"option temp={temp:g}\nop\nwrite divider_{code}_{index}.raw v(fb) v(vout)"
-                       for index, temp in enumerate(self.sweep_temps)]
+        codes = range(LOWEST_CODE, HIGHEST_CODE + 1)
+        print(f"model: divider at code {DEFAULT_CODE} over {len(self.sweep_temps)} temperatures, "
+              f"then at {len(codes)} codes", flush=True)
+        points = [f"option temp={temp:g}\nop\nwrite divider_temp_{index}.raw v(fb) v(vout)"
+                  for index, temp in enumerate(self.sweep_temps)]
+        points.append(f"option temp={self.temp:g}")
+        for code in codes:
+            points += [f"alter vtrim{bit} = {vout if trim_bit(code, bit) else 0:.9g}" for bit in TRIM_BITS]
+            points.append(f"op\nwrite divider_code_{code}.raw v(fb) v(vout)")
+        pins = "\n".join(f"vtrim{bit} trim{bit} 0 dc {vout if trim_bit(DEFAULT_CODE, bit) else 0:.9g}"
+                         for bit in TRIM_BITS)
+        trim_nets = " ".join(f"trim{bit}" for bit in TRIM_BITS)
         body = f"""
 vvout vout 0 dc {vout:.9g} ac 1
 
-* code 8
-vtrim0 trim0 0 dc 0
-vtrim1 trim1 0 dc 0
-vtrim2 trim2 0 dc 0
-vtrim3 trim3 0 dc {vout:.9g}
+* code {DEFAULT_CODE}
+{pins}
 
-xdivider vout trim0 trim1 trim2 trim3 fb 0 divider
+xdivider vout {trim_nets} fb 0 divider
 {wire_loads({"fb": "fb"})}
 
 .control
@@ -390,18 +407,18 @@ write divider_noise.raw
 """
         self.clear("divider")
         self.simulator.run("divider", "Divider ratio and noise", body)
-        ratios = {}
-        for code in (8, 9):
-            ratios[code] = {}
-            for index, temp in enumerate(self.sweep_temps):
-                what = f"divider at code {code}, {temp:g} C"
-                vectors = read_fresh(self.folder / f"divider_{code}_{index}.raw")
-                ratios[code][temp] = one_value(vectors, "v(fb)", what) / one_value(vectors, "v(vout)", what)
+        ratio = {temp: divider_ratio(read_fresh(self.folder / f"divider_temp_{index}.raw"),
+                                     f"divider at code {DEFAULT_CODE}, {temp:g} C")
+                 for index, temp in enumerate(self.sweep_temps)}
+        code_ratio = {code: divider_ratio(read_fresh(self.folder / f"divider_code_{code}.raw"),
+                                          f"divider at code {code}, {self.temp:g} C")
+                      for code in codes}
         vectors = read_fresh(self.folder / "divider_noise.raw")
         density = np.abs(vectors.get("onoise_spectrum", np.array([])))
         if not density.size:
             raise SimulationError("divider noise lacks its spectrum")
-        return {"ratio": ratios, "frequency": noise_frequency(vectors, "divider noise"), "noise": density}
+        return {"ratio": ratio, "code_ratio": code_ratio, "frequency": noise_frequency(vectors, "divider noise"),
+                "noise": density}
 
     def noise_inputs(self):
         """Density of each block at the loop input (V/rtHz), on one frequency grid."""
@@ -429,21 +446,22 @@ def block_runs(simulator, levels):
 
 # Figures for the command bench
 
-def reference_figures(simulator, levels, psrr_dc_db, output_resistance):
+def reference_figures(simulator, levels, psrr_dc_db, load_vout):
     """Error budget after a 27 C trim, with the block figures behind it.
 
-    levels are the whole regulator's net levels at 10 mA. Line and load
-    regulation come from the PSRR model's DC rejection and output resistance.
+    levels are the whole regulator's net levels at 10 mA. Line regulation
+    comes from the PSRR model's DC rejection, load regulation from the
+    regulator's vout at each load (load_vout, {amperes: volts}).
     """
     runs = block_runs(simulator, levels)
     levels, drift = runs.levels, runs.reference["drift"]
-    amplifier, ratios = runs.amplifier, runs.divider["ratio"]
+    amplifier, divider = runs.amplifier, runs.divider
 
     vref = {temp: point["vref"] for temp, point in drift.items()}
     terms = budget.error_budget(
         vref=vref, vref_samples=runs.reference_samples,
         offset=amplifier["offset"], offset_samples=amplifier["samples"], vref_f=levels["vref_f"],
-        ratio=ratios[8], psrr_dc_db=psrr_dc_db, output_resistance=output_resistance)
+        ratio=divider["ratio"], code_ratio=divider["code_ratio"], psrr_dc_db=psrr_dc_db, load_vout=load_vout)
 
     # Write the budget for the datasheet
     lines = ["# term, percent"] + [f"{budget.TERMS[name]}, {value:.5f}" for name, value in terms.items()]
@@ -453,6 +471,7 @@ def reference_figures(simulator, levels, psrr_dc_db, output_resistance):
     offsets_at_corner = [sample[runs.temp] for sample in amplifier["samples"]]
     vrefs_at_corner = [sample[runs.temp] for sample in runs.reference_samples]
     values = list(vref.values())
+    steps = budget.trim_steps(divider["code_ratio"]).values()
     figures = {
         "model_budget_pct": budget.worst_case_pct(terms),
         "model_budget_rss_pct": budget.root_sum_square_pct(terms),
@@ -462,9 +481,10 @@ def reference_figures(simulator, levels, psrr_dc_db, output_resistance):
         "model_vref_sigma_mv": float(np.std(vrefs_at_corner, ddof=1)) * 1e3,
         "model_amp_offset_mv": amplifier["offset"][runs.temp] * 1e3,
         "model_amp_offset_sigma_mv": float(np.std(offsets_at_corner, ddof=1)) * 1e3,
-        "model_divider_ratio": ratios[8][runs.temp],
-        "model_trim_step_pct": (ratios[8][runs.temp] / ratios[9][runs.temp] - 1) * 100,
-        "model_output_resistance_mohm": output_resistance * 1e3,
+        "model_divider_ratio": divider["ratio"][runs.temp],
+        "model_trim_step_min_pct": min(steps) * 100,
+        "model_trim_step_max_pct": max(steps) * 100,
+        **{f"model_vout_{load * 1e3:g}ma_v": value for load, value in sorted(load_vout.items())},
     }
     return figures
 

@@ -154,9 +154,61 @@ def test_divider_drift():
     assert budget.divider_drift_pct(ratio) == pytest.approx(0.1001001, rel=1e-6)
 
 
-def test_trim_step():
-    assert budget.trim_step_pct() == pytest.approx(0.4, rel=1e-9)
-    assert budget.trim_step_pct(0.01) == pytest.approx(0.5, rel=1e-9)
+def law_ratios(ratio8=BETA):
+    """Divider ratios that follow the trim law, VOUT(k) = VOUT(8) / (1 - 0.008 (k - 8))."""
+    return {code: ratio8 * (1 - 0.008 * (code - 8)) for code in range(16)}
+
+
+def stepped_ratios(steps):
+    """Divider ratios whose output rises by steps[k] from code k to k + 1."""
+    vout = [1.0]
+    for step in steps:
+        vout.append(vout[-1] * (1 + step))
+    return {code: BETA / value for code, value in enumerate(vout)}
+
+
+def test_trim_step_law():
+    print("law steps run from 0.008 / 1.056 at code 0 to 0.008 / 0.944 at code 14")
+    steps = budget.trim_steps(law_ratios())
+    assert min(steps.values()) == pytest.approx(0.008 / 1.056, rel=1e-9)
+    assert max(steps.values()) == pytest.approx(0.008 / 0.944, rel=1e-9)
+    assert budget.trim_step_pct(law_ratios()) == pytest.approx(0.42373, rel=1e-4)
+    assert budget.trim_step_pct(law_ratios(0.5)) == pytest.approx(0.42373, rel=1e-4)
+
+
+@pytest.mark.parametrize("wide", [0, 14])
+def test_trim_step_worst_either_end(wide):
+    steps = [0.008] * 15
+    steps[wide] = 0.010
+    assert budget.trim_step_pct(stepped_ratios(steps)) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_trim_step_falling_output():
+    print("ratios that rise with the code lower the output, against the law")
+    with pytest.raises(BudgetError, match="does not rise"):
+        budget.trim_step_pct({code: ratio for code, ratio in zip(range(16), reversed(law_ratios().values()))})
+    flat = law_ratios()
+    flat[9] = flat[8]
+    with pytest.raises(BudgetError, match="does not rise"):
+        budget.trim_step_pct(flat)
+
+
+@pytest.mark.parametrize("change", [
+    lambda ratios: ratios.pop(15),
+    lambda ratios: ratios.pop(0),
+    lambda ratios: ratios.update({16: 0.5}),
+    lambda ratios: ratios.update({7: float("nan")}),
+    lambda ratios: ratios.update({7: "0.67"}),
+    lambda ratios: ratios.update({7: -0.67}),
+    lambda ratios: ratios.clear(),
+])
+def test_trim_step_bad_ratios(change):
+    ratios = law_ratios()
+    change(ratios)
+    with pytest.raises(BudgetError):
+        budget.trim_step_pct(ratios)
+    with pytest.raises(BudgetError):
+        budget.trim_step_pct(None)
 
 
 def test_line():
@@ -166,12 +218,30 @@ def test_line():
 
 
 def test_load():
-    print("0.12 Ohm over the 10 mA from the trim load down to no load")
-    assert budget.load_pct(0.12) == pytest.approx(0.1, rel=1e-9)
+    print("0.9 mV higher at no load than at the 10 mA trim load")
+    assert budget.load_pct({0.0: 1.2009, 10e-3: 1.2}) == pytest.approx(0.075, rel=1e-9)
+    assert budget.load_pct({10e-3: 1.2, 0.0: 1.1991}) == pytest.approx(-0.075, rel=1e-9)
+
+
+@pytest.mark.parametrize("no_load, half_load", [(1.2012, 1.2006), (1.2006, 1.2012)])
+def test_load_worst_point(no_load, half_load):
+    assert budget.load_pct({0.0: no_load, 5e-3: half_load, 10e-3: 1.2}) == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [
+    {0.0: 1.2009},
+    {10e-3: 1.2},
+    {0.0: 1.2009, 10e-3: 1.2, 20e-3: 1.199},
+    {0.0: float("nan"), 10e-3: 1.2},
+    {0.0: "1.2", 10e-3: 1.2},
+    {0.0: 1.2009, 10e-3: 0.0},
+    {0.0: 1.2009, 10e-3: -1.2},
+    {},
+    None,
+])
+def test_load_bad_points(points):
     with pytest.raises(BudgetError):
-        budget.load_pct(-0.1)
-    with pytest.raises(BudgetError):
-        budget.load_pct(float("nan"))
+        budget.load_pct(points)
 
 
 def test_sums():
@@ -284,25 +354,29 @@ class StandInRuns:
     reference = {"drift": {-40.0: {"vref": 0.8008}, 27.0: {"vref": 0.8}, 85.0: {"vref": 0.7996}}}
     reference_samples = seeded_references(0.001)
     amplifier = {"offset": {-40.0: 0.2e-3, 27.0: 0.0, 85.0: 1e-3}, "samples": alternating_samples(1e-3)}
-    divider = {"ratio": {8: {-40.0: BETA, 27.0: BETA, 85.0: BETA * 0.999},
-                         9: {-40.0: BETA * 0.992, 27.0: BETA * 0.992, 85.0: BETA * 0.992}}}
+    divider = {"ratio": {-40.0: BETA, 27.0: BETA, 85.0: BETA * 0.999}, "code_ratio": law_ratios()}
 
 
 def test_reference_figures(tmp_path):
     simulator = StandInSimulator(tmp_path)
     model_references._runs[simulator] = StandInRuns()
-    figures = model_references.reference_figures(simulator, {}, psrr_dc_db=60.0, output_resistance=0.12)
+    figures = model_references.reference_figures(simulator, {}, psrr_dc_db=60.0,
+                                                 load_vout={0.0: 1.2009, 10e-3: 1.2})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     expected = {"reference_drift": 0.1, "reference_mismatch": 0.32071, "offset_drift": -0.125,
-                "offset_mismatch": 0.40089, "divider_drift": 0.1001, "trim_step": 0.4, "line": 0.05, "load": 0.1}
+                "offset_mismatch": 0.40089, "divider_drift": 0.1001, "trim_step": 0.42373, "line": 0.05,
+                "load": 0.075}
     for name, value in expected.items():
         assert figures[f"model_budget_{name}_pct"] == pytest.approx(value, rel=1e-4)
     assert figures["model_budget_pct"] == pytest.approx(sum(abs(each) for each in expected.values()), rel=1e-4)
     assert figures["model_amp_offset_mv"] == pytest.approx(0.0, abs=1e-12)
     assert figures["model_amp_offset_sigma_mv"] == pytest.approx(0.0, abs=1e-12)
-    assert figures["model_trim_step_pct"] == pytest.approx(100 / 0.992 - 100, rel=1e-9)
+    assert figures["model_divider_ratio"] == pytest.approx(BETA, rel=1e-12)
+    assert figures["model_trim_step_min_pct"] == pytest.approx(0.8 / 1.056, rel=1e-9)
+    assert figures["model_trim_step_max_pct"] == pytest.approx(0.8 / 0.944, rel=1e-9)
+    assert figures["model_vout_0ma_v"] == 1.2009 and figures["model_vout_10ma_v"] == 1.2
     assert figures["model_vref_sigma_mv"] == pytest.approx(8 * math.sqrt(8 / 7), rel=1e-9)
     assert figures["model_vref_box_ppm"] == pytest.approx(0.0012 / 0.8 / 125 * 1e6, rel=1e-3)
 
@@ -312,6 +386,78 @@ def test_reference_figures(tmp_path):
     assert len(lines) == len(expected) + 2
     name, value = lines[-1].split(",")
     assert float(value) == pytest.approx(figures["model_budget_pct"], rel=1e-4)
+
+
+# Divider deck and its ratios
+
+def write_raw(path, vectors):
+    """An ASCII raw file of real vectors of equal length."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: * stand-in", "Plotname: stand-in", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
+        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class DividerSimulator:
+    """Stands in for ngspice on the divider deck, with fb at the law's ratio of each code."""
+
+    def __init__(self, folder, ratios):
+        self.folder, self.ratios, self.body, self.top_level = folder, ratios, None, None
+        self.header = folder / "header.spice"
+        self.header.write_text(".temp 27\n.param vdd=3.3\n")
+
+    def run(self, name, title, body, raw=None):
+        self.body = body
+        for index, temp in enumerate(budget.TEMP_RANGE[:1] + (budget.TRIM_TEMP, budget.TEMP_RANGE[1])):
+            write_raw(self.folder / f"divider_temp_{index}.raw", {"v(fb)": [BETA * 1.2], "v(vout)": [1.2]})
+        for code, ratio in self.ratios.items():
+            write_raw(self.folder / f"divider_code_{code}.raw", {"v(fb)": [ratio * 1.2], "v(vout)": [1.2]})
+        write_raw(self.folder / "divider_noise.raw", {"frequency": [10.0, 100.0], "onoise_spectrum": [1e-7, 1e-8]})
+        return "", {}
+
+
+def divider_runs(tmp_path, ratios):
+    simulator = DividerSimulator(tmp_path, ratios)
+    levels = {net: 1.2 for net in model_references.LEVEL_NETS}
+    levels["vref"] = 0.8
+    return model_references.BlockRuns(simulator, levels)
+
+
+def test_divider_codes(tmp_path):
+    runs = divider_runs(tmp_path, law_ratios())
+    divider = runs.divider
+    body = runs.simulator.body
+    print(body)
+    assert "vtrim3 trim3 0 dc 1.2\n" in body and "vtrim0 trim0 0 dc 0\n" in body
+    assert "xdivider vout trim0 trim1 trim2 trim3 fb 0 divider" in body
+    assert ("alter vtrim0 = 1.2\nalter vtrim1 = 0\nalter vtrim2 = 1.2\nalter vtrim3 = 0\n"
+            "op\nwrite divider_code_5.raw") in body
+    assert body.index("write divider_temp_2.raw") < body.index("option temp=27\nalter")
+    assert divider["code_ratio"] == pytest.approx(law_ratios(), rel=1e-9)
+    assert divider["ratio"] == pytest.approx({-40.0: BETA, 27.0: BETA, 85.0: BETA}, rel=1e-9)
+    assert budget.trim_step_pct(divider["code_ratio"]) == pytest.approx(0.42373, rel=1e-4)
+
+
+def test_divider_missing_code(tmp_path):
+    ratios = law_ratios()
+    del ratios[11]
+    with pytest.raises(SimulationError, match="divider_code_11"):
+        divider_runs(tmp_path, ratios).divider
+
+
+def test_divider_ratio():
+    vectors = {"v(fb)": np.array([0.8]), "v(vout)": np.array([1.2])}
+    assert model_references.divider_ratio(vectors, "divider") == pytest.approx(2 / 3, rel=1e-12)
+    with pytest.raises(SimulationError):
+        model_references.divider_ratio({**vectors, "v(vout)": np.array([0.0])}, "divider")
+    with pytest.raises(SimulationError):
+        model_references.divider_ratio({"v(vout)": np.array([1.2])}, "divider")
 
 
 # Wire loads come from the top level, under the block's own net names

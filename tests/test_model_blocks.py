@@ -128,6 +128,49 @@ def test_regulator_circuit():
         model_blocks.regulator_circuit("title\nr1 a 0 1\n.end\n", 0.5)
 
 
+def test_regulator_circuit_at_load():
+    text = model_blocks.regulator_circuit(model_blocks.PSRR_DECK.read_text(), 0.01, 0.0)
+    assert "iload vout 0 dc 0\n" in text and "rload" not in text
+    text = model_blocks.regulator_circuit(model_blocks.PSRR_DECK.read_text(), 0.01, 5e-3)
+    assert "iload vout 0 dc 0.005\n" in text
+    assert "rsupply supply vio 0.5" in text and "cout vout esr 1u" in text
+
+
+@pytest.mark.parametrize("circuit", [
+    "title\nrsupply supply vio 0.5\n.control\n.endc\n",
+    "title\nrload vout 0 120\nRLOAD vout 0 240\n.control\n.endc\n",
+    "title\nrload vout\n.control\n.endc\n",
+])
+def test_regulator_circuit_load_refused(circuit):
+    with pytest.raises(SimulationError):
+        model_blocks.regulator_circuit(circuit, 0.01, 0.0)
+
+
+def output_result(vref_probe, vout=1.2009, vref=0.8):
+    def result(folder, name):
+        return {"v(vout)": np.array([vout]), vref_probe: np.array([vref])}
+    return result
+
+
+def test_output_at_load(tmp_path):
+    runs = BlockRuns(FakeSimulator(tmp_path, {}))
+    runs.simulator.results["regulator_load_0ma"] = output_result(runs.top.probes["vref"])
+    assert runs.output(0.0, 0.01) == pytest.approx(1.2009, rel=1e-12)
+    body = runs.simulator.bodies["regulator_load_0ma"]
+    assert "{start}" in body and "iload vout 0 dc 0\n" in body and "rload" not in body
+    assert "write regulator_load_0ma.raw v(vout) v(xdut.xloops.vref)" in body
+
+
+def test_output_at_load_refused(tmp_path):
+    runs = BlockRuns(FakeSimulator(tmp_path, {}))
+    runs.simulator.results["regulator_load_0ma"] = output_result(runs.top.probes["vref"], vref=0.1)
+    with pytest.raises(SimulationError, match="not running"):
+        runs.output(0.0, 0.01)
+    runs.simulator.results["regulator_load_0ma"] = output_result("v(elsewhere)")
+    with pytest.raises(SimulationError, match="lacks"):
+        runs.output(0.0, 0.01)
+
+
 # Results of the runs
 def test_regulator_levels(tmp_path):
     runs = BlockRuns(FakeSimulator(tmp_path, {}))

@@ -47,7 +47,8 @@ BENCH --corner tt` (the regulation bench without mismatch samples), and the
 line step comes from `make curves` at tt. Every run simulates the extracted
 core. The model rows come from the model bench `model`, which CI runs at
 every corner: a Python model whose parameters come from block runs at the
-same corner.
+same corner. Its load regulation term is the whole regulator's DC output
+move from 10 mA to no load at that corner.
 
 | Row | Limit | Worst figure | Where | Typical (tt) | Status |
 |---|---|---|---|---|---|
