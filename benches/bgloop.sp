@@ -7,6 +7,8 @@ PLAVR bandgap loop gain, Tian probe between bandgap amplifier and core
 .include cells/ref_filter.spice
 .include cells/startup.spice
 .include cells/bias.spice
+.include cells/enable.spice
+.include cells/power_good.spice
 .include cells/error_amp.spice
 .include cells/buffer.spice
 .include cells/current_limit.spice
@@ -22,6 +24,10 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and load
 cout vout esr 1u
 resr esr 0 0.1
@@ -30,12 +36,12 @@ rload vout 0 {1.2 / max(iload, 1n)}
 
 * probe: series voltage and shunt current injection at the core mirror gate,
 * inside a wrapper whose nets keep the names of the closed top level
-.subckt plavr_bgloop vio vout vss trim0 trim1 trim2 trim3
-xloops vio vout vss trim0 trim1 trim2 trim3 ea ea gate core_gate plavr_open
+.subckt plavr_bgloop vio vout vss trim0 trim1 trim2 trim3 en pgood
+xloops vio vout vss trim0 trim1 trim2 trim3 en pgood ea ea gate core_gate plavr_open
 vprobe core_gate gate dc 0 ac 0
 iprobe vss core_gate dc 0 ac 0
 .ends
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr_bgloop
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr_bgloop
 
 .control
 set num_threads=1

@@ -11,13 +11,22 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and a load that folds back below 0.5 V, as logic does
 cout vout esr 1u
 resr esr 0 0.1
 vmeter vout load 0
 bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
+
+* Take the time steps on a tighter truncation error than the default 7.
+* With the default, the npn13G2 self-heating limiter got NaN at the edges
+* of the enable and power-good logic.
+.options trtol=1
 
 .control
 save v(vout) i(vsupply) i(vmeter) v(xdut.xloops.vref)

@@ -11,13 +11,22 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor, 0.1 mA that folds back below 0.5 V, and the step
 cout vout esr 1u
 resr esr 0 {esr}
 bbase vout 0 i = 0.1m * min(max(v(vout), 0), 0.5) / 0.5
 istep vout 0 pwl(0 0 900u 0 900.1u 9.9m)
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
+
+* Take the time steps on a tighter truncation error than the default 7.
+* With the default, the npn13G2 self-heating limiter got NaN at the edges
+* of the enable and power-good logic.
+.options trtol=1
 
 .control
 save v(vout) v(xdut.xloops.vref)

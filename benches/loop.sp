@@ -10,6 +10,10 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and load
 cout vout esr 1u
 resr esr 0 {esr}
@@ -18,12 +22,12 @@ rload vout 0 {1.2 / max(iload, 1n)}
 
 * probe: series voltage and shunt current injection at the buffer input,
 * inside a wrapper whose nets keep the names of the closed top level
-.subckt plavr_loop vio vout vss trim0 trim1 trim2 trim3
-xloops vio vout vss trim0 trim1 trim2 trim3 ea buffer_in gate gate plavr_open
+.subckt plavr_loop vio vout vss trim0 trim1 trim2 trim3 en pgood
+xloops vio vout vss trim0 trim1 trim2 trim3 en pgood ea buffer_in gate gate plavr_open
 vprobe buffer_in ea dc 0 ac 0
 iprobe vss buffer_in dc 0 ac 0
 .ends
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr_loop
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr_loop
 
 .control
 set num_threads=1

@@ -10,13 +10,17 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and load
 cout vout esr 1u
 resr esr 0 0.1
 * resistive load drawing iload at 1.2 V
 rload vout 0 {1.2 / max(iload, 1n)}
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 
 .control
 set num_threads=1

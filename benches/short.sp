@@ -11,6 +11,10 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and a load that folds back below 0.5 V, as logic does
 cout vout esr 1u
 resr esr 0 0.1
@@ -23,7 +27,12 @@ bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
 vshort short 0 pwl(0 0 500u 0 501u 1 700u 1 701u 0)
 bshort vout 0 i = v(vout) * v(short) / 0.01
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
+
+* Take the time steps on a tighter truncation error than the default 7.
+* With the default, the npn13G2 self-heating limiter got NaN at the edges
+* of the enable and power-good logic.
+.options trtol=1
 
 .control
 tran 50n 1.3m 400u 200n

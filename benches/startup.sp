@@ -15,25 +15,45 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor and a load that folds back below 0.5 V, as logic does
 cout vout esr 1u
 resr esr 0 0.1
 vmeter vout load 0
 bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
+
+* Take the time steps on a tighter truncation error than the default 7.
+* With the default, the npn13G2 self-heating limiter got NaN at the edges
+* of the enable and power-good logic.
+.options trtol=1
 
 .control
-save v(vout) v(xdut.xloops.vref) v(xdut.xloops.preset)
+save v(vout) v(vio) v(pgood) v(xdut.xloops.vref) v(xdut.xloops.preset)
 let tstop = @vstop[dc]
 tran 50n $&tstop 0 500n
 
 * time the rail reaches 2.7 V
 let t27 = @vreach[dc]
+let nlast = length(time) - 1
+
+* Fail when the preset never opened or the output ended outside its
+* window, since either would settle to the crude reference's level
+let preset_high = vecmax(v(xdut.xloops.preset))
+let preset_end = v(xdut.xloops.preset)[nlast]
+if preset_high < 1 or preset_end > 0.5
+  echo "Error: no release seen"
+end
+let vfinal = v(vout)[nlast]
+if vfinal < 1.128 or vfinal > 1.272
+  echo "Error: final output outside 1.128 to 1.272 V"
+end
 
 * last time outside 2% of the final value
-let nlast = length(time) - 1
-let vfinal = v(vout)[nlast]
 let outside = abs(v(vout) - vfinal) gt (0.02 * vfinal)
 let settle_us = (vecmax(time * outside) - t27) * 1e6
 if settle_us < 0
@@ -42,6 +62,7 @@ end
 meas tran vout_peak_v max v(vout)
 print vfinal settle_us
 wrdata startup_vout.txt v(vout)
+write startup.raw v(vout) v(vio) v(pgood)
 
 * output at the release, for the record
 meas tran trelease when v(xdut.xloops.preset)=0.5 fall=last

@@ -1,5 +1,5 @@
 * Error amplifier
-.subckt error_amp vio inp inn tail ea lag vss
+.subckt error_amp vio inp inn tail ea lag enh vss
 
 * input pair
 XMinp left inp tail tail sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; weak inversion for gm, 80 um2 for offset
@@ -14,6 +14,9 @@ XMsink ea right vss vss sg13_hv_nmos w=4u l=8u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * output mirror
 XMmirror mirror mirror vio vio sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; short channel is enough, the PMOS early voltage is high
 XMsource ea mirror vio vio sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 1:1
+
+* power-down pull-up
+XMoff ea enh vio vio sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; outruns the 2 uA sink while the core still runs
 
 * lag-lead network
 XRzero1 ea zero1 vss rhigh w=0.5u l=74u b=1 ; eight 440 kOhm segments, 3.5 MOhm sets the gain above the zero

@@ -1,9 +1,9 @@
 * Start-up
-.subckt startup vio vout va gate vpre lag tail buf preset pgate vss
+.subckt startup vio vout va gate vpre lag tail buf preset pgate hold enl enh pr vss
 
 * reference current from the rail
 xmpr pr pr vio vio sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long channel for mirror accuracy
-xcpr pr vio cap_cmim w=37u l=37u ; about 2 pF, keeps the released and h edges off the mirror gates
+xcpr pr vio cap_cmim w=37u l=37u ; about 2 pF, keeps the released and hold edges off the mirror gates
 xrr1 pr r1 vss rhigh w=0.5u l=120u ; 3 MOhm string sets about 0.6 uA
 xrr2 r1 r2 vss rhigh w=0.5u l=120u
 xrr3 r2 r3 vss rhigh w=0.5u l=120u
@@ -11,7 +11,8 @@ xrr4 r3 r4 vss rhigh w=0.5u l=120u
 xrr5 r4 r5 vss rhigh w=0.5u l=120u
 xrr6 r5 r6 vss rhigh w=0.5u l=120u
 xrr7 r6 r7 vss rhigh w=0.5u l=120u
-xrr8 r7 vss vss rhigh w=0.5u l=120u
+xrr8 r7 r8 vss rhigh w=0.5u l=120u
+xmon r8 enl vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; opens the string in power-down, 0.1% of its drop
 
 * standing follower bias
 xmps pgate pr vio vio sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:1, keeps pgate defined with the core off
@@ -46,10 +47,10 @@ xmlj pinj pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlv vpre nb vss vss sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 60 nA, a twentieth of the crude reference
 
 * hold timer
-xmph h pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:8 charge current
-xmhd h k vss vss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; resets the timer whenever the kick returns
-xch h vss cap_cmim w=26u l=26u ; about 1 pF
-xmh1 h h hc vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-diode clamp
+xmph hold pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:8 charge current
+xmhd hold k vss vss sg13_hv_nmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; resets the timer whenever the kick returns
+xch hold vss cap_cmim w=26u l=26u ; about 1 pF
+xmh1 hold hold hc vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two-diode clamp
 xmh2 hc hc vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * lag capacitor held near its running level until the release
@@ -66,14 +67,15 @@ xmlc2 c2 pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * released, near vio once preset falls
 xmpq released pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnq released preset vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmqoff released enh vio vio sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xmcs off in power-down, where xmpq stops and xmnq leaks released to ground
 
 * preset release
 xmpp preset pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp1 preset preset p1 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three-diode clamp below 3 V
 xmp2 p1 p1 p2 vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp3 p2 p2 vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr preset h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmr1 p1 h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties the clamp with the release
-xmr2 p2 h vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr preset hold vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr1 p1 hold vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties the clamp with the release
+xmr2 p2 hold vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends

@@ -64,6 +64,14 @@ Block diagram
      - vout
      - 16-tap rhigh string with a switch tree, sets vout = 1.5 x VREF at
        code 8
+   * - enable
+     - vio
+     - en input with fixed thresholds, the clamped rail vhi, the switch
+       drives for power-down and the output discharge
+   * - power_good
+     - vhi
+     - compares fb with VREF, releases pgood after the start-up, with
+       hysteresis, open-drain output
 
 Pins
 ----
@@ -87,6 +95,17 @@ Pins
      - input
      - static trim code, each pin at 0 V or at the vout level. Code 8
        (trim3 high, the others low) is the default
+   * - en
+     - input
+     - enable, high to regulate. Accepts 0 V to vio, reads low below 0.5 V
+       and high above 1.2 V, so a 1.8 V or a vio-level driver can control
+       it. It has no internal pull, so drive it
+   * - pgood
+     - output
+     - open-drain, pulled low in power-down, during a start-up or wake-up
+       and while vout is below about 0.93 of its final value; released
+       once the start-up has ended and vout is above about 0.97 of final.
+       Sinks at least 100 uA at 0.3 V. Pull it up to vio or lower
 
 Drive the trim pins from logic in the vout domain. The code is static in
 normal operation and changes only while you trim the part.
@@ -368,14 +387,15 @@ specification bounds only the other side.
      - short
 
 The DC rejection read from the transient start moves by a few dB with the
-start's time step (at ff_hot and 10 mOhm, 67.1 dB with the 1.1 us steps of
-the bench and 77.3 dB with 1 us steps), so treat it as at least the figure
-given and not as an exact value.
+start's time step, so treat it as at least the figure given and not as an
+exact value.
 
 At the corner crossings, where the resistor and npn13G2 corners are set
 against the MOS corner, the reference drifts up to 43.5 ppm/C, within the
 limit (``make crossings``, extracted core, results in
-``doc/corner_crossings.rst``).
+``doc/corner_crossings.rst``). The specification judges drift on the
+schematic. Every drift figure here comes from the extracted core, whose
+wiring the schematic lacks, which is the stricter test.
 
 Each Q2 unit of the core carries about 25 nA at 27 C (arithmetic: the PTAT
 voltage kT/q ln 8 = 53.8 mV across R_ptat of six 11.1 kOhm units, shared by
@@ -402,7 +422,11 @@ step between neighbouring codes, from the divider's fb / vout at all 16 codes
 at the corner's temperature, so it is the most that the nearest code can
 leave wherever the trim lands. The law alone gives steps of 0.76 to 0.85%.
 The load term is the DC move of the regulator's own output from the 10 mA
-trim load to no load. The regulation bench's transistor figure is 0.83% worst
+trim load to no load. The start-up's npn detector draws about 2.5 nA of
+base current from va at tt, about 0.1% of VREF. The reference block runs
+include the start-up with its detector, so the trim removes the 27 C part
+of that error and its move with temperature is inside the reference drift
+term. The regulation bench's transistor figure is 0.83% worst
 over eight mismatch samples at tt (CI).
 
 .. list-table::

@@ -494,3 +494,79 @@ Bandgap loop through the extracted core
    regulator's runs drop those lines, since signoff supplies the blocks
    there). The row is then met on the extracted core. DRC, LVS (171 devices and 7 ports)
    and extraction (378 fF of wiring) pass, and the area is 9732 um2.
+
+Power-down mode
+---------------
+
+The figures in this section are from ``signoff sim signoff/plavr.toml``
+runs of the wake-up and start-up benches with the extracted core, and from
+block decks of the enable and power-good blocks that are not kept in the
+repository.
+
+Input edge pulled a node below ground
+   In the first enable block a 100 ns fall of en from 3.6 V coupled through
+   the gate-drain capacitance of the 1u/100u input device and pulled its
+   drain to -0.6 V at ff_hot, which put 4.2 V across the load device above
+   it and 3.05 V gate-source across the first inverter. A 4 MOhm, 0.5 pF
+   filter in front of the input gate slows the edge to about 4 us, and the
+   largest gate-source voltage of the block fell to 2.54 V.
+
+Cross-coupled level shifter overshoot
+   The first drive of enh was a cross-coupled PMOS latch with cascodes.
+   At the en falling edge its inner node dipped below the floor rail and
+   gave 3.28 V gate-source at ff_hot. enh is now pulled up by a mirror of
+   the start-up reference, which exists only while enabled, and pulled
+   down through a PMOS cascode on the floor rail, so no node of the drive
+   is left to overshoot.
+
+Power-good decision node floating in power-down
+   With the core off, the comparator's decision node floated near 0.6 V
+   and the inverter on it drew enough to pull vhi from 2.2 to 1.56 V at
+   tt, against the 0.1 uA that feeds vhi in power-down. disl now pulls the
+   decision node low.
+
+vhi collapsing at the disl edge
+   vhi fell from 2.7 to 1.4 V within 0.5 us of en falling. The gate charge
+   of disl (the 20u/0.6u discharge device alone about 60 fF) came from a
+   0.2 pF reservoir. The discharge device is now 4u/0.6u (about 500 Ohm,
+   1 uF below 0.1 V in about 1.5 ms) and the reservoir 1.4 pF.
+
+Power-good bias on vhi after a short en pulse
+   After a 20 us en pulse the output, and with it the core, is still up,
+   so the power-good mirrors kept drawing 0.3 to 0.5 uA from vhi while
+   only 0.1 uA fed it, and vhi sat at 1.6 V. A switch driven from disl now
+   stops the mirror feed while en is low.
+
+Power-good latch released at power-up
+   The release latch powered up released in a start-up with en tied
+   high, so pgood rose with the output at 0.74 V. No node pulled the latch
+   back until the core current came, and hold, which gates its set path,
+   cannot reset it. The start-up's preset, high from the start of every
+   start-up until the release, now holds the latch reset.
+
+Power-good release margin
+   With the release at 0.96 of vref, the output at the release was 0.952
+   of its final value at ss_cold for mismatch sample 4 of the start-up
+   bench, because vref is still settling when the output passes the
+   threshold. The release now sits at six of the fifteen offset units,
+   about 0.970, and the fall stays at 0.925.
+
+Solver stalls at the en edges
+   With the new blocks, transients stopped with "timestep too small" in an
+   npn13G2 of the core or of the start-up detector, after "the temperature
+   limiting function received NaN". Three causes were found and mended.
+   First, the discharge held the output at 0 V, so the core sat at zero
+   current when the enable logic switched, and the decks now take
+   ``trtol=1`` (steps on a truncation error a seventh of the default),
+   with which the wake-up from 0 V passed where 50 to 500 ns largest steps
+   all failed. Second, emptying the hold timer with en low closed the
+   preset while the reference mirror still ran, because the reference
+   gate takes tens of microseconds to reach vio once the string opens. The
+   wake-up after a 20 us pulse then stalled at that edge at every largest
+   step from 50 to 500 ns. en low no longer empties the timer, and on the
+   en rising edge the start-up's own detector re-arms the start-up when the
+   core has stopped (see P5 in the design review). Third, a start-up with
+   a 1 ms ramp at ff_hot still stalled once at 341 us, so every transient
+   bench now runs through ``scripts/started_deck.py``, which takes a
+   stalled transient again with first-order integration (``maxord=1``) and
+   then with smaller largest steps.

@@ -191,3 +191,113 @@ came from that reading.
        on every node.
      - Row psrr_dc at every corner with the operating point found by the
        bench itself.
+
+Power-down mode
+---------------
+
+The plan of the power-down mode was reviewed by reading before any circuit
+was drawn (P1 to P5). The circuits as drawn were then given to a reviewer
+who had no part in them, who worked P1 to P5 through the netlists with
+block decks of single blocks on the kit's models and ran none of the
+regulator's benches (F1 to F3). The rows named below are project rows of
+``signoff/plavr.toml``, which CI runs at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - Until the release vref_f follows the crude reference and fb tracks
+       it, so a comparator of fb against vref_f reads good with vout at
+       about 0.54 of final, and falls again when vref_f moves to VREF: two
+       releases in every start-up.
+     - Serious
+     - pgood compares fb with vref, the core's own output, which sets the
+       final vout, and releases at 0.97 and falls at 0.93 of vref. The
+       release latch is held reset while the preset is high, takes a set
+       only with hold high and en high, and the comparator has no bias
+       until the core runs. vref_f is not used, because until the
+       low-noise filter's fast charge exists it is the crude reference at
+       the release.
+     - Rows startup_pgood, startup_pgood_once, wakeup_pgood,
+       wakeup_pgood_once and modes_back_on_pgood.
+   * - P2
+     - A switch left on a gigaohm vref_f with a DC voltage across it, or a
+       thin-oxide gate on it, shifts vref_f by millivolts.
+     - Serious
+     - Nothing new touches vref_f. The new load on vref is one sg13_hv
+       gate. With today's 1.8 MOhm filter the preset switch leaks about
+       5 uV onto vref_f. The rule belongs to the low-noise filter, which is
+       not built yet.
+     - Row regulation. The vref - vref_f row comes with the filter.
+   * - P3
+     - Control nodes swinging from ground to VIO put 3.6 V across sg13_hv
+       gates at ff_hot.
+     - Serious
+     - en enters through an sg13_hv NMOS whose gate sits on vhi, a rail
+       clamped below 3.0 V. Ground-referred switches swing between ground
+       and vhi, the pull-ups on ea and pgate between vio and enh, which
+       stops about a threshold above a floor rail three PMOS diodes below
+       vio, and pgood is open-drain.
+     - Row hv_gate_stress at ss_cold and ff_hot, both at 3.6 V, over
+       regulation, 5 ms of power-down and a wake-up.
+   * - P4
+     - A fast-charge switch closed while the preset is closed makes the
+       crude reference drive the core's output resistor and collapse.
+     - Minor
+     - No switch closes onto vref_f during the preset. The fast charge
+       comes with the low-noise filter.
+     - Rows startup_settle, startup_cold_mismatch and wakeup_settle.
+   * - P5
+     - Holding the preset high from vio in power-down costs about 1 uA at
+       ff_hot against the clamp.
+     - Minor
+     - Nothing drives the preset in power-down. The start-up reference
+       string is opened, so every mirror of it stops. en low does not empty
+       the hold timer either: emptying it closed the preset while the
+       reference was still decaying and the core still ran (see the design
+       notes). On the en rising edge the start-up's own detector re-arms
+       the start-up when the core has stopped, and hold drains through its
+       clamp within about 5 ms at ff_hot anyway. The reviewer's branch
+       count gives about 0.24 uA at ff_hot.
+     - Row off_current at every corner, rows wakeup_settle and modes_off.
+   * - F1
+     - In power-down the start-up node ``released`` loses its pull-up and
+       is leaked to ground, so the lag clamp switch xmcs reaches 3.0 V
+       gate-source 2.7 ms after en falls at ff_hot and 3.6 V later. A
+       power-down of 1 ms did not show it.
+     - Serious
+     - A PMOS gated by enh holds ``released`` at vio while disabled. The
+       stress bench keeps en low for 5 ms.
+     - Row hv_gate_stress.
+   * - F2
+     - At ss, -40 C and 3.6 V the four-diode floor rail sank to 0.31 V, so
+       the cascode of the enh drive saw 3.3 V gate-source while enabled,
+       and the enabled vhi clamp reached 2.94 V. A row at ff_hot alone did
+       not see either, because diode-stack rails are worst slow and cold.
+     - Serious
+     - The floor is three diodes and the enabled vhi clamp uses wider
+       diodes. The stress row also runs at ss_cold with the rail at 3.6 V.
+     - Row hv_gate_stress at ss_cold and ff_hot.
+   * - F3
+     - With the fall at 0.922 of vref, one of 16 mismatch samples fell at
+       0.9186, below the 0.92 of the plan.
+     - Minor
+     - The offset string is six units for the release, about 0.97 of
+       vref, and fourteen for the fall, about 0.93.
+     - The block deck of the review, and rows startup_pgood and
+       wakeup_pgood for the release. No row drives vout down slowly.
+   * - F4
+     - Not shown to fail: after an en pulse long enough for vout to sag
+       to about 0.9 V while the core still runs, the start-up stays
+       released and the amplifier starts from a large error without the
+       preset, which might overshoot.
+     - Minor
+     - Covered by a run rather than a change.
+     - Rows wakeup_settle and wakeup_peak with en low for 100 us at 0 and
+       10 mA.

@@ -19,12 +19,16 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vout 10k
 
+* enabled, en tied to the rail through 10 kOhm, pgood pulled up
+ren en vio 10k
+rpgood pgood vio 100k
+
 * output capacitor, no load
 cout vout esr 1u
 resr esr 0 0.1
 rload vout 0 1.2g
 
-xdut vio vout 0 trim0 trim1 trim2 trim3 plavr
+xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 """
 
 

@@ -31,6 +31,14 @@ FORWARD_BLOCKS = ("xstartup", "xbias", "xfilter", "xamp", "xbuffer", "xlimit", "
 PASS_BLOCKS = ("xpass",)
 DIVIDER_BLOCKS = ("xdivider",)
 
+# Nets left to the blocks of a run rather than held at their levels: the
+# start-up's reference gate, which only the enable block also uses, and the
+# nets that the power-good block only senses with gates. Held, they would
+# stop the reference gate following vio and the core's copy current and vref
+# moving, which they do in the regulator.
+START_REFERENCE = "pr"
+SENSED_BY_POWER_GOOD = ("vref", "icopy", "hold")
+
 # A running core holds vref near 0.8 V
 BANDGAP_MIN = 0.6
 
@@ -304,7 +312,7 @@ class BlockRuns:
         """Core with its amplifier and loads, vout and vio each swept."""
         title = "PLAVR reference from vout and vio"
         body = "\n".join([
-            self.top.group(REFERENCE_BLOCKS, self.levels, free=("vref_f",)),
+            self.top.group(REFERENCE_BLOCKS, self.levels, free=("vref_f", START_REFERENCE, *SENSED_BY_POWER_GOOD)),
             ".control",
             "set num_threads=1",
             "{start}",
@@ -331,7 +339,7 @@ class BlockRuns:
         """Amplifier, buffer and pass gate, with vio, fb and vref each swept."""
         title = "PLAVR error amplifier, buffer and pass gate"
         body = "\n".join([
-            self.top.group(FORWARD_BLOCKS, self.levels, servo=("fb", "ea")),
+            self.top.group(FORWARD_BLOCKS, self.levels, free=(START_REFERENCE, "hold"), servo=("fb", "ea")),
             ".control",
             "set num_threads=1",
             "op",

@@ -42,7 +42,7 @@ SERVO_GAIN = 100
 
 # Whole-regulator nets whose levels feed the block runs
 LEVEL_NETS = ("vio", "vout", "ea", "gate", "vref", "vref_f", "fb", "va", "vb", "icopy", "tail", "buf", "pgate",
-              "lag", "vpre", "preset")
+              "lag", "vpre", "preset", "enl", "enh")
 
 # Block of each top-level instance in the noise runs
 BLOCKS = {"xcore": "bandgap_core", "xbgamp": "bandgap_amp", "xfilter": "ref_filter", "xstartup": "startup",
@@ -226,7 +226,9 @@ vvio vio 0 dc {self.vdd:g}
 xcore vout gate va vb vref copy 0 bandgap_core
 xbgamp vout va vb gate 0 bandgap_amp
 xfilter vref vpre preset vref_f 0 ref_filter
-xstartup vio vout va gate vpre lag tail buf preset pgate 0 startup
+xstartup vio vout va gate vpre lag tail buf preset pgate hold enl enh pr 0 startup
+venl enl 0 dc {levels['enl']:.9g}
+venh enh 0 dc {levels['enh']:.9g}
 
 * copy current into the bias mirror, whose outputs sit at their running levels
 vcopy copy icopy dc 0
@@ -315,7 +317,8 @@ ibias 0 icopy dc {drift[self.temp]['copy']:.9g}
 xbias vio icopy tail buf 0 bias
 vbuf buf 0 dc {levels['buf']:.9g}
 
-xamp vio inp inn tail ea lag 0 error_amp
+xamp vio inp inn tail ea lag enh 0 error_amp
+venh enh 0 dc {levels['enh']:.9g}
 vinp inp 0 dc {levels['vref_f']:.9g} ac 1
 
 * The DC servo on inn holds ea at its running level. Its inductor and

@@ -12,8 +12,11 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from model.trim import DEFAULT_CODE, HIGHEST_CODE, LOWEST_CODE, TARGET_V, vout_for_code  # noqa: E402
+from mode_figures import LOGIC_LEVEL, last_edge  # noqa: E402
+from short_stress import MeasureError, read_transient  # noqa: E402
 
 SIZE = (6, 3.5)
 DPI = 100
@@ -216,6 +219,31 @@ def plot_startup(runs, corner, out):
     save(figure, out, "startup.png")
 
 
+def plot_wakeup(runs, corner, out):
+    figure, panels = plt.subplots(3, 2, figsize=(6, 5), sharex="col", sharey="row")
+    cases = ((0, "from 0 V"), (2e-5, "after 20 us low"))
+    for column, (pulse, label) in enumerate(cases):
+        path = run_folder(runs("wakeup"), corner, iload=0.01, pulse=pulse) / "wakeup.raw"
+        try:
+            vectors = read_transient(path)
+            time, vio = vectors["time"], vectors["v(vio)"]
+            edge = last_edge(time, vectors["v(en)"] / vio.clip(min=1e-3), LOGIC_LEVEL, True)
+            traces = [vectors[name] for name in ("v(en)", "v(vout)", "v(pgood)")]
+        except (MeasureError, KeyError) as error:
+            raise PlotError(f"{path}: {error}") from None
+        window = (time >= edge - 30e-6) & (time <= edge + 300e-6)
+        shifted = (time[window] - edge) * 1e6
+        for row, trace in enumerate(traces):
+            panels[row][column].plot(shifted, trace[window])
+            axes_grid(panels[row][column])
+        panels[0][column].set_title(label, fontsize="medium")
+        panels[2][column].set_xlabel("time from the en edge (us)")
+    for row, name in enumerate(("en (V)", "vout (V)", "pgood (V)")):
+        panels[row][0].set_ylabel(name)
+    figure.suptitle(f"Wake-up at 10 mA, {corner}, extracted core", fontsize="medium")
+    save(figure, out, "wakeup.png")
+
+
 def plot_loadstep(runs, corner, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for esr in ("0.01", "0.5"):
@@ -353,6 +381,7 @@ def main(argv=None):
         plot_psrr_model(model, options.corner, out)
     plot_loop(runs, options.corner, out)
     plot_startup(runs, options.corner, out)
+    plot_wakeup(runs, options.corner, out)
     plot_loadstep(runs, options.corner, out)
     plot_linestep(options.curves, options.corner, out)
     plot_drift(runs, options.corner, out)

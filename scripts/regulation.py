@@ -123,7 +123,15 @@ def bench_lines(code, supply_line, vio=TRIM_VIO, load=TRIM_LOAD):
     for bit, level in enumerate(bits):
         lines.append(f"etrim{bit} drive{bit} 0 vout 0 {level}")
         lines.append(f"rtrim{bit} drive{bit} trim{bit} 10k")
-    lines += ["", "xdut vio vout 0 trim0 trim1 trim2 trim3 plavr", ""]
+    lines += [
+        "",
+        "* enabled, en tied to the rail through 10 kOhm, pgood pulled up",
+        "ren en vio 10k",
+        "rpgood pgood vio 100k",
+        "",
+        "xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr",
+        "",
+    ]
     return lines
 
 

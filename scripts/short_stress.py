@@ -157,26 +157,38 @@ def short_figures(vectors, pass_path, devices):
     figures["vout_peak_after_v"] = float(np.max(vout[after]))
     figures["vout_final_v"] = final
 
-    # worst sg13_hv stress
+    stress, notes = stress_figures(vectors, devices)
+    figures.update(stress)
+    return figures, notes
+
+
+def stress_figures(vectors, devices):
+    """Largest terminal pair and gate-source voltage over every sg13_hv device."""
     stress = device_stress(vectors, devices)
     worst_pair = max(stress, key=lambda path: stress[path]["pair"][0])
     worst_gate = max(stress, key=lambda path: stress[path]["gate"][0])
-    figures["hv_pair_max_v"] = stress[worst_pair]["pair"][0]
-    figures["hv_vgs_max_v"] = stress[worst_gate]["gate"][0]
+    figures = {"hv_pair_max_v": stress[worst_pair]["pair"][0], "hv_vgs_max_v": stress[worst_gate]["gate"][0]}
     notes = [f"worst pair {worst_pair} {stress[worst_pair]['pair'][1]}",
              f"worst gate {worst_gate} gs"]
     return figures, notes
 
 
-def main():
+def main(argv):
+    bench = argv[1] if len(argv) > 1 else "short"
+    if len(argv) > 2 or bench not in ("short", "stress"):
+        print("usage: short_stress.py [short|stress]")
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    print(f"reading {folder / 'short.raw'}")
+    print(f"reading {folder / (bench + '.raw')}")
     try:
-        vectors = read_transient(folder / "short.raw")
+        vectors = read_transient(folder / f"{bench}.raw")
         netlist = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
         devices = hv_devices(netlist)
         print(f"scanning {len(devices)} sg13_hv devices")
-        figures, notes = short_figures(vectors, "xdut.xloops.xpass.xmpass", devices)
+        if bench == "short":
+            figures, notes = short_figures(vectors, "xdut.xloops.xpass.xmpass", devices)
+        else:
+            figures, notes = stress_figures(vectors, devices)
     except (MeasureError, OSError) as error:
         print(f"Error: {error}")
         return 1
@@ -188,4 +200,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

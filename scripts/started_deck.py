@@ -1,18 +1,29 @@
 #!/usr/bin/env python3
-"""Static bench with a retaken start"""
+"""Bench deck with a retaken start"""
 import re
 import sys
 from pathlib import Path
 
+import mode_figures
 from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_START_FAILED, SimulationError, check_log,
                          environment, run_deck)
+import short_stress
+from short_stress import MeasureError, read_transient
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_INCLUDE = ".include cells/plavr.spice"
 # A deck's own copies of the blocks, which signoff's netlist supplies
 BLOCK_INCLUDE = re.compile(r"(?m)^\.include cells/(?!plavr\.spice$)\S+\.spice\n")
 START_LINE = re.compile(r"(?m)^optran 0 0 0 (\S+) (\S+) 0$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TRAN_LINE = re.compile(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$")
+
+# A transient that the npn13G2 self-heating limiter stalls is taken again
+# with first-order integration, which cleared the stall it was tried on
+TRANSIENT_STALL = re.compile(r"timestep too small.*trouble with \S*npn13g2", re.IGNORECASE)
+TRANSIENT_RETRIES = ((None, None), ("maxord=1", None))
+# A printed figure, or a measure's line with the window or time it read
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s+(?:from|to|at)=\s*\S+)*\s*$")
 
 
 def start_steps(own):
@@ -40,7 +51,22 @@ def deck_for_step(deck, header, netlist, top_level, step):
     return START_LINE.sub(lambda match: f"optran 0 0 0 {step:g} {match[2]} 0", deck)
 
 
-def figures(log):
+def deck_for_transient(deck, header, netlist, top_level, options=None, largest=None):
+    """The transient deck on signoff's models and cells, with extra options and its largest step if given."""
+    if deck.count(TOP_INCLUDE) != 1:
+        raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
+    if len(TRAN_LINE.findall(deck)) != 1:
+        raise SimulationError("the deck must hold one 'tran STEP STOP START LARGEST' line")
+    includes = f".include {header}\n.include {netlist}\n.include {top_level}"
+    if options:
+        includes += f"\n.options {options}"
+    deck = BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
+    if largest is None:
+        return deck
+    return TRAN_LINE.sub(lambda match: f"tran {match[1]} {match[2]} {match[3]} {largest}", deck)
+
+
+def figures(log, required=True):
     """Every 'name = number' line that the deck printed; a name printed twice must agree."""
     found = {}
     for line in log.splitlines():
@@ -51,13 +77,37 @@ def figures(log):
         if name in found and found[name] != value:
             raise SimulationError(f"{name} printed as {found[name]:g} and as {value:g}")
         found[name] = value
-    if not found:
+    if required and not found:
         raise SimulationError("the deck printed no figure")
     return found
 
 
+def run_transient(bench_path, header, netlist, folder, top_level):
+    """Run a transient deck, retaken another way when the self-heating limiter stalls it."""
+    deck = Path(bench_path).read_text()
+    name = Path(bench_path).stem
+    deck_path = Path(folder) / f"{name}.sp"
+    for attempt, (options, largest) in enumerate(TRANSIENT_RETRIES):
+        deck_path.write_text(deck_for_transient(deck, header, netlist, top_level, options, largest))
+        print(f"{name}: options {options or 'as in the deck'}, largest step {largest or 'as in the deck'}",
+              flush=True)
+        try:
+            return figures(run_deck(deck_path, name), required=False)
+        except SimulationError as error:
+            log_path = deck_path.with_suffix(".log")
+            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+            if not TRANSIENT_STALL.search(text):
+                raise
+            # Keep the stalled run's log beside the next one
+            log_path.rename(log_path.with_suffix(f".stalled{attempt + 1}.log"))
+            print(f"{name}: the transient stalled ({error}); taking it again", flush=True)
+    raise SimulationError(f"{name}: the transient stalled at every step")
+
+
 def run(bench_path, header, netlist, folder, top_level):
     deck = Path(bench_path).read_text()
+    if not START_LINE.search(deck) and TRAN_LINE.search(deck):
+        return run_transient(bench_path, header, netlist, folder, top_level)
     starts = START_LINE.findall(deck)
     if len(starts) != 1:
         raise SimulationError(f"{bench_path} must hold one 'optran 0 0 0 STEP STOP 0' line")
@@ -82,6 +132,20 @@ def run(bench_path, header, netlist, folder, top_level):
 def main(bench):
     header, netlist, folder = environment()
     values = run(ROOT / "benches" / f"{bench}.sp", header, netlist, folder, ROOT / "cells" / "plavr.spice")
+
+    # Add the figures of the mode and stress benches from the raw file the deck wrote
+    if bench in mode_figures.BENCHES:
+        values.update(mode_figures.BENCHES[bench](read_transient(Path(folder) / f"{bench}.raw")))
+    elif bench == "stress":
+        text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "cells" / "plavr.spice",
+                                                            Path(folder) / "stress.sp"))
+        stress, notes = short_stress.stress_figures(read_transient(Path(folder) / "stress.raw"),
+                                                    short_stress.hv_devices(text))
+        for note in notes:
+            print(note)
+        values.update(stress)
+    if not values:
+        raise SimulationError(f"{bench} gave no figure")
     for name, value in values.items():
         print(f"{name} = {value:.7g}")
 
@@ -91,6 +155,6 @@ if __name__ == "__main__":
         sys.exit("usage: started_deck.py BENCH")
     try:
         main(sys.argv[1])
-    except (SimulationError, OSError) as error:
+    except (SimulationError, MeasureError, OSError) as error:
         print(f"started_deck: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,8 +23,8 @@ def run_bench(bench, standin, tmp_path, **params):
     assert include in deck, f"{bench}.sp does not include the top level"
     lines = [f".param {name}={value}" for name, value in {"vdd": 3.3, **params}.items()]
     deck = deck.replace(include, "\n".join([f".include {CASES / standin}", *lines]))
-    # the solver start names nets of the real top level only
-    deck = re.sub(r"(?m)^\.include benches/running\.nodeset$", "", deck)
+    # the stand-in replaces the blocks that a deck includes itself
+    deck = re.sub(r"(?m)^\.include cells/\S+\.spice$", "", deck)
     path = tmp_path / f"{bench}.sp"
     path.write_text(deck)
     print(f"running {bench} on {standin} with {params}")
@@ -52,22 +52,42 @@ def two_pole_margin(gain, first, second):
 # start-up settling
 @pytest.mark.parametrize("tramp", [1e-5, 1e-3])
 def test_settling_from_zero(tmp_path, tramp):
-    figures, _ = run_bench("startup", "standin_settle.spice", tmp_path,
-                           tramp=tramp, iload=0, t_start=tramp, v_start=0, vref_level=0.8)
+    figures, log = run_bench("startup", "standin_settle.spice", tmp_path,
+                             tramp=tramp, iload=0, t_start=tramp, v_start=0, vref_level=0.8,
+                             t_release=tramp, v_final=1.2)
     assert figures["settle_us"] == pytest.approx(20 * math.log(50), rel=0.01)
+    assert "Error" not in log
 
 
 def test_settling_from_overshoot(tmp_path):
     figures, _ = run_bench("startup", "standin_settle.spice", tmp_path,
-                           tramp=1e-5, iload=0, t_start=1e-5, v_start=1.32, vref_level=0.8)
+                           tramp=1e-5, iload=0, t_start=1e-5, v_start=1.32, vref_level=0.8,
+                           t_release=1e-5, v_final=1.2)
     assert figures["settle_us"] == pytest.approx(20 * math.log(5), rel=0.01)
     assert figures["vout_peak_v"] == pytest.approx(1.32, abs=0.015)
 
 
 def test_startup_fails_without_core(tmp_path):
     _, log = run_bench("startup", "standin_settle.spice", tmp_path,
-                       tramp=1e-5, iload=0, t_start=1e-5, v_start=0, vref_level=0)
+                       tramp=1e-5, iload=0, t_start=1e-5, v_start=0, vref_level=0,
+                       t_release=1e-5, v_final=1.2)
     assert "Error: bandgap core not running" in log
+
+
+def test_startup_fails_without_release(tmp_path):
+    figures, log = run_bench("startup", "standin_settle.spice", tmp_path,
+                             tramp=1e-5, iload=0, t_start=1e-5, v_start=0, vref_level=0.8,
+                             t_release=1, v_final=1.2)
+    assert "Error: no release seen" in log
+
+
+@pytest.mark.parametrize("v_final", [0.9, 1.3])
+def test_startup_fails_outside_window(tmp_path, v_final):
+    _, log = run_bench("startup", "standin_settle.spice", tmp_path,
+                       tramp=1e-5, iload=0, t_start=1e-5, v_start=0, vref_level=0.8,
+                       t_release=1e-5, v_final=v_final)
+    assert "Error: final output outside 1.128 to 1.272 V" in log
+    assert "Error: no release seen" not in log
 
 
 # loop gain with the Tian probe

@@ -91,9 +91,11 @@ def test_pass_group():
 
 def test_forward_group_servo():
     top = top_level()
-    text = top.group(model_blocks.FORWARD_BLOCKS, running_levels(top), servo=("fb", "ea"))
-    assert "xamp vio vref_f fb tail ea lag 0 error_amp" in text
-    assert "xbuffer vio ea pgate buf 0 buffer" in text
+    text = top.group(model_blocks.FORWARD_BLOCKS, running_levels(top), free=(model_blocks.START_REFERENCE, "hold"),
+                     servo=("fb", "ea"))
+    assert "xamp vio vref_f fb tail ea lag enh 0 error_amp" in text
+    assert "xbuffer vio ea pgate buf enh 0 buffer" in text
+    assert "vport_enh enh 0" in text and "vport_pr " not in text and "vport_hold" not in text
     assert "vport_fb fb_set 0 dc 1 ac 0" in text
     assert "eservo fb fb_set servo_slow 0 1" in text
     assert "vport_fb fb 0" not in text and "vport_ea" not in text and "vport_pgate" not in text
@@ -102,8 +104,10 @@ def test_forward_group_servo():
 
 def test_reference_group_free_filter():
     top = top_level()
-    text = top.group(model_blocks.REFERENCE_BLOCKS, running_levels(top), free=("vref_f",))
-    assert "vport_vref_f" not in text and "vport_vref " not in text
+    text = top.group(model_blocks.REFERENCE_BLOCKS, running_levels(top),
+                     free=("vref_f", model_blocks.START_REFERENCE, *model_blocks.SENSED_BY_POWER_GOOD))
+    assert "vport_vref_f" not in text and "vport_vref " not in text and "vport_pr " not in text
+    assert "vport_icopy" not in text and "vport_hold" not in text and "vport_enl enl 0" in text
     assert "vport_pgate pgate 0" in text and "vport_vout vout 0" in text
 
 

@@ -1,4 +1,4 @@
-"""Static bench runner with a retaken start"""
+"""Bench runner with a retaken start"""
 import math
 import shutil
 import sys
@@ -94,6 +94,20 @@ def test_newton_start_fails(tmp_path, monkeypatch):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
 
 
+def test_figures_of_measure_lines():
+    log = ("vout_v              =  1.196726e+00 from=  2.950000e-03 to=  3.000000e-03\n"
+           "vout_peak_v         =  1.207000e+00 at=  1.100000e-04\n"
+           "settle_us = 7.4e+01\n"
+           "meas tran trelease when v(x)=0.5 fall=last failed!\n")
+    assert started_deck.figures(log) == {"vout_v": 1.196726, "vout_peak_v": 1.207, "settle_us": 74.0}
+
+
+def test_figures_refuse_other_lines():
+    assert started_deck.figures("vout_v = 1.2 V\n", required=False) == {}
+    with pytest.raises(SimulationError):
+        started_deck.figures("nothing here\n")
+
+
 # Deck editing
 def test_deck_for_step():
     text = started_deck.deck_for_step(DECK, "/h.spice", "/n.spice", "/t.spice", 0.9e-6)
@@ -141,3 +155,65 @@ def test_figures_disagree():
 def test_no_figures():
     with pytest.raises(SimulationError):
         started_deck.figures("pm_deg = nan\nnothing here\n")
+
+
+# Transient decks: a stall in the npn13G2 limiter is taken again with first-order integration
+TRAN_DECK = "Title\n.include cells/plavr.spice\n.include cells/enable.spice\n.control\ntran 50n 1m 0 500n\n.endc\n.end\n"
+STALL = ("doAnalyses: TRAN:  Timestep too small; time = 0.0005, timestep = 6.25e-19: trouble with "
+         "xdut.xloops.xcore.x1:npn13g2_nx_vbic-instance q.xdut.xloops.xcore.x1.qnpn13g2\n")
+
+
+def test_deck_for_transient():
+    text = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice", "maxord=1", "100n")
+    assert ".include /h.spice\n.include /n.spice\n.include /t.spice\n.options maxord=1" in text
+    assert "tran 50n 1m 0 100n" in text and "cells/" not in text
+    plain = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice")
+    assert "tran 50n 1m 0 500n" in plain and ".options" not in plain
+
+
+@pytest.mark.parametrize("deck", [TRAN_DECK.replace("tran 50n 1m 0 500n\n", ""),
+                                  TRAN_DECK.replace("tran 50n 1m 0 500n\n", "tran 50n 1m 0 500n\ntran 1n 1u 0 1n\n"),
+                                  TRAN_DECK.replace(".include cells/plavr.spice\n", "")])
+def test_transient_deck_without_its_lines(deck):
+    with pytest.raises(SimulationError):
+        started_deck.deck_for_transient(deck, "h", "n", "t")
+
+
+def fake_transients(monkeypatch, outcomes):
+    decks = []
+
+    def run_deck(deck_path, what):
+        decks.append(deck_path.read_text())
+        log, failed = outcomes[len(decks) - 1]
+        deck_path.with_suffix(".log").write_text(log)
+        if failed:
+            raise SimulationError(f"{what} failed")
+        return log
+
+    monkeypatch.setattr(started_deck, "run_deck", run_deck)
+    return decks
+
+
+def test_stalled_transient_taken_again(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(TRAN_DECK)
+    decks = fake_transients(monkeypatch, [(STALL, True), ("settle_us = 75\n", False)])
+    values = started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+    assert values == {"settle_us": 75.0}
+    assert ".options" not in decks[0] and ".options maxord=1" in decks[1]
+    assert (tmp_path / "bench.stalled1.log").read_text() == STALL
+
+
+def test_transient_stalled_every_way(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(TRAN_DECK)
+    fake_transients(monkeypatch, [(STALL, True)] * len(started_deck.TRANSIENT_RETRIES))
+    with pytest.raises(SimulationError, match="every"):
+        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+
+
+def test_other_transient_failure_not_taken_again(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(TRAN_DECK)
+    decks = fake_transients(monkeypatch, [("Timestep too small; trouble with node \"vio\"\n", True),
+                                          ("settle_us = 75\n", False)])
+    with pytest.raises(SimulationError):
+        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+    assert len(decks) == 1

@@ -1,7 +1,9 @@
 * Stand-in top level with a known two-pole regulation loop
 * T(s) = 1000 / ((1 + s/(2 pi 100)) (1 + s/(2 pi f2))), f2 = 100 kHz for the
 * regulation loop and 300 kHz for the bandgap loop.
-.subckt plavr_open vio vout vss trim0 trim1 trim2 trim3 ea ea_buf gate gate_core
+.subckt plavr_open vio vout vss trim0 trim1 trim2 trim3 en pgood ea ea_buf gate gate_core
+ren en vss 1g
+rpgood pgood vss 1g
 rtrim0 trim0 vss 1g
 rtrim1 trim1 vss 1g
 rtrim2 trim2 vss 1g

@@ -3,7 +3,9 @@
 * Load step: a 1.2 V source behind 2 Ohm, so 9.9 mA gives 19.8 mV.
 * Drift: vref = 1 uA into 800 kOhm with tc1 = 100 ppm/C.
 * Noise: 1 kOhm from a 1.2 V source into the bench's 1 uF.
-.subckt plavr vio vout vss trim0 trim1 trim2 trim3
+.subckt plavr vio vout vss trim0 trim1 trim2 trim3 en pgood
+ren en vss 1g
+rpgood pgood vss 1g
 xloops vio vout vss plavr_open
 rtrim0 trim0 vss 1g
 rtrim1 trim1 vss 1g

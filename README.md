@@ -6,6 +6,8 @@ drives an external 1 uF capacitor with 10 mOhm to 0.5 Ohm ESR, and holds 1.2 V
 within 2.5% after a trim at 27 C from -40 to 85 C. Its reference is a
 current-mode (Banba) bandgap on npn13G2 that runs from the regulator's own
 output, so the reference sees the regulated 1.2 V and not the raw rail.
+An enable pin turns it off to under 1 uA and discharges the output, and an
+open-drain power-good pin says when the output is in regulation.
 
 ## Block diagram
 
@@ -23,6 +25,10 @@ output, so the reference sees the regulated 1.2 V and not the raw rail.
     to vpre)            lv PMOS mirror)                                   │
                        └──────── powered from vout ◄──────────────────────┘
  trim0..trim3 (vout-level logic) ──► divider switch tree
+
+ en ──► enable (clamped rail vhi, thresholds, switch drives) ──┬─► startup string, vout discharge
+                                                              └─► ea and pgate pull-ups (enh)
+ fb, vref, hold, preset ──► power_good (on vhi) ──► pgood (open drain)
 ```
 
 | Port | Direction | Description |
@@ -31,6 +37,8 @@ output, so the reference sees the regulated 1.2 V and not the raw rail.
 | vout | output | regulated 1.2 V, 0 to 10 mA, 1 uF external |
 | vss | ground | ground and substrate |
 | trim0 to trim3 | input | static trim code at 0 or vout level, code 8 (trim3 high) is the default |
+| en | input | enable, high to regulate, 0 V to vio, low below 0.5 V and high above 1.2 V, no internal pull |
+| pgood | output | open drain, released once the start-up has ended and vout is within 3% of final |
 
 ## Results
 
@@ -94,15 +102,22 @@ the failures met during the design in `doc/design_notes.rst`.
 
 ## Using the repository
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, KLayout
-with its Python module, Python 3 with pytest and numpy, and the sign-off
-command `signoff`, which judges every row of the specification from fresh
-simulations. Only a last line of `SIGNOFF PASS` from `signoff run` means
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, Python 3
+and the sign-off command `signoff`, which judges every row of the
+specification from fresh simulations. Only a last line of `SIGNOFF PASS`
+from `signoff run` means signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`.
+
+`make` and `make test` are all the set-up on such a machine. Both first run
+`make setup`, which brings numpy, pytest, matplotlib and KLayout's Python
+module into the interpreter that make uses and into the `python3` that
+signoff starts for the command benches (Debian's packages for the system
+interpreter when run as root, pip otherwise), and stops with a message
+naming what is missing where it cannot.
 
 | Command | What it does |
 |---|---|
+| `make setup` | brings in the Python packages that the benches, tests and plots import |
 | `make` | draws the core, runs every bench at the typical corner with `signoff sim` and prints the merged table of rows |
 | `make test` | runs the pytest tests, draws the core and measures its LU.b and wide-line spacing with the project's own scripts, prints `signoff/pending`, then runs `signoff run` on `signoff/plavr.toml` and `signoff/bandgap_core.toml` (this is what CI runs) |
 | `make layout` | draws the bandgap core into `build/layout/bandgap_core.gds` |
