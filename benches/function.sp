@@ -23,10 +23,6 @@ bload load 0 i = {iload} * min(max(v(load), 0), 0.5) / 0.5
 
 xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 
-* Take the time steps on a tighter truncation error than the default 7.
-* With the default, the npn13G2 self-heating limiter got NaN at the edges
-* of the enable and power-good logic.
-.options trtol=1
 
 .control
 save v(vout) i(vsupply) i(vmeter) v(xdut.xloops.vref)

@@ -29,10 +29,6 @@ bshort vout 0 i = v(vout) * v(short) / 0.01
 
 xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 
-* Take the time steps on a tighter truncation error than the default 7.
-* With the default, the npn13G2 self-heating limiter got NaN at the edges
-* of the enable and power-good logic.
-.options trtol=1
 
 .control
 tran 50n 1.3m 400u 200n

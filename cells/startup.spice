@@ -67,7 +67,7 @@ xmlc2 c2 pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * released, near vio once preset falls
 xmpq released pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnq released preset vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmqoff released enh vio vio sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xmcs off in power-down, where xmpq stops and xmnq leaks released to ground
+xmqoff released enh vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xmcs off in power-down, where xmpq stops and xmnq leaks released to ground; weak, so it never fights xmnq
 
 * preset release
 xmpp preset pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u

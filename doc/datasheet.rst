@@ -192,6 +192,43 @@ At tt the trim search of the regulation bench read 1.19588 V at code 8 and
 start-up, so its readings lie a little below the settled value that the
 function bench reads at 3 ms (1.1967 V at tt and 10 mA).
 
+Power-down and wake-up
+----------------------
+
+Drive en high to regulate and low to turn the regulator off. en reads low
+below 0.5 V and high above 1.2 V at every corner, with at least 0.15 V of
+hysteresis, and the thresholds are fixed voltages, not fractions of vio,
+because en reaches the input stage through an sg13_hv NMOS whose gate sits
+on a clamped rail (vhi). The input is filtered to about 4 us, so pulses on
+en shorter than that are ignored. en has no internal pull, so never leave
+it open.
+
+With en low the start-up reference string is opened, the error amplifier
+output and the pass gate are pulled to vio, an sg13_hv NMOS of about
+500 Ohm discharges vout, and pgood is pulled low. The bandgap core and its
+amplifier run from vout, so they stop as vout falls. The regulator then
+draws only the clamp currents of the enable block and leakage from vio.
+
+A wake-up is en rising with vio already up. From a discharged output the
+start-up runs as after a rail ramp. After an en pulse too short for the
+core to stop, the start-up stays released and the loop takes vout back
+from where the pulse left it. In either case the start-up's own npn
+detector decides, on the en rising edge, whether the start-up has to run
+again. en edges during a start-up end in the state that en last asks for,
+and a rail ramp with en low leaves the regulator off.
+
+pgood is an open-drain sg13_hv NMOS. It is released only after a start-up
+or wake-up has released its preset and vout is above about 0.97 of its
+final value (fb against 0.97 x VREF), and it is pulled low again when vout
+falls below about 0.93 of final, in power-down and while the core current
+is absent. Pull it up to vio or to a lower rail.
+
+.. image:: wakeup.png
+   :alt: en, vout and pgood at a wake-up from 0 V and after a 20 us en pulse, 10 mA, tt
+
+The wake-up curves come from the wakeup bench of the CI run at tt and
+10 mA, with the extracted core (``make plots``).
+
 Electrical characteristics
 --------------------------
 

@@ -556,8 +556,10 @@ Solver stalls at the en edges
    npn13G2 of the core or of the start-up detector, after "the temperature
    limiting function received NaN". Three causes were found and mended.
    First, the discharge held the output at 0 V, so the core sat at zero
-   current when the enable logic switched, and the decks now take
-   ``trtol=1`` (steps on a truncation error a seventh of the default),
+   current when the enable logic switched, and every simulation now takes
+   ``trtol=1`` (steps on a truncation error a seventh of the default,
+   in the ``[spice]`` options of both configurations), which also cleared
+   a transient start of the drift bench at -40 C,
    with which the wake-up from 0 V passed where 50 to 500 ns largest steps
    all failed. Second, emptying the hold timer with en low closed the
    preset while the reference mirror still ran, because the reference
@@ -570,3 +572,13 @@ Solver stalls at the en edges
    bench now runs through ``scripts/started_deck.py``, which takes a
    stalled transient again with first-order integration (``maxord=1``) and
    then with smaller largest steps.
+
+Floor rail and vhi clamp for the cold, high-rail crossing
+   To meet F2 of the design review the floor rail was cut to three diodes
+   and the enabled vhi clamp given 4u/2u diodes. With both, a start-up at
+   tt and no load did not reach 70 us within 300 s of CPU time, where the
+   circuit without them took 68 s for 150 us. Each change alone, and the
+   weak pull-up on the start-up's released node, each brought the run back,
+   but the combination was not found in the time at hand, so both were
+   taken back and F2 stays open.
+

@@ -244,8 +244,8 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        and vhi, the pull-ups on ea and pgate between vio and enh, which
        stops about a threshold above a floor rail three PMOS diodes below
        vio, and pgood is open-drain.
-     - Row hv_gate_stress at ss_cold and ff_hot, both at 3.6 V, over
-       regulation, 5 ms of power-down and a wake-up.
+     - Row hv_gate_stress at ff_hot over regulation, 5 ms of power-down
+       and a wake-up. F2 is open at ss, -40 C and 3.6 V.
    * - P4
      - A fast-charge switch closed while the preset is closed makes the
        crude reference drive the core's output resistor and collapse.
@@ -276,14 +276,17 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        stress bench keeps en low for 5 ms.
      - Row hv_gate_stress.
    * - F2
-     - At ss, -40 C and 3.6 V the four-diode floor rail sank to 0.31 V, so
-       the cascode of the enh drive saw 3.3 V gate-source while enabled,
-       and the enabled vhi clamp reached 2.94 V. A row at ff_hot alone did
-       not see either, because diode-stack rails are worst slow and cold.
+     - At ss, -40 C and 3.6 V the four-diode floor rail sinks to 0.31 V, so
+       the cascode of the enh drive sees 3.3 V gate-source while enabled,
+       and the enabled vhi clamp reaches 2.94 V. This is a crossing, not a
+       CI corner (ss_cold is at 2.7 V), and diode-stack rails are worst
+       slow and cold.
      - Serious
-     - The floor is three diodes and the enabled vhi clamp uses wider
-       diodes. The stress row also runs at ss_cold with the rail at 3.6 V.
-     - Row hv_gate_stress at ss_cold and ff_hot.
+     - Open. A three-diode floor with wider vhi clamp diodes made the whole
+       regulator's transients at tt and no load run more than ten times
+       slower, so it was taken back (design notes). Listed in
+       ``signoff/pending``.
+     - Reviewer's block deck. No CI row yet.
    * - F3
      - With the fall at 0.922 of vref, one of 16 mismatch samples fell at
        0.9186, below the 0.92 of the plan.

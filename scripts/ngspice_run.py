@@ -27,6 +27,11 @@ OTHER_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting sour
 START_STEPS = (1e-6, 1.1e-6, 0.9e-6, 1.2e-6, 0.8e-6, 1.3e-6, 0.7e-6)
 START_TIME = 3e-3
 
+# A transient that the npn13G2 self-heating limiter stalls is taken again
+# with first-order integration, which cleared the stall it was tried on
+TRANSIENT_STALL = re.compile(r"timestep too small.*trouble with \S*npn13g2", re.IGNORECASE)
+TRANSIENT_OPTIONS = (None, "maxord=1")
+
 
 class SimulationError(RuntimeError):
     pass
@@ -175,6 +180,20 @@ class Simulator:
         if not raw_path.is_file():
             raise SimulationError(f"{title} wrote no {raw_path.name}")
         return log, read_raw(raw_path)
+
+    def run_transient(self, name, title, body, raw=None):
+        """Run a transient deck, retaken with other options when the self-heating limiter stalls it."""
+        for options in TRANSIENT_OPTIONS:
+            try:
+                return self.run(name, title, f".options {options}\n{body}" if options else body, raw)
+            except SimulationError as error:
+                log_path = self.folder / f"{name}.log"
+                log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+                if not TRANSIENT_STALL.search(log) or options == TRANSIENT_OPTIONS[-1]:
+                    raise
+                log_path.rename(log_path.with_suffix(".stalled.log"))
+                print(f"ngspice: {title} stalled ({error}); taking it again", flush=True)
+        raise SimulationError(f"{title}: no options to run with")
 
     def run_started(self, name, title, body, raw=None, start_time=START_TIME):
         """Run a deck whose control block holds '{start}' for its optran line, retaking a stalled start."""

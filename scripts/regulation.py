@@ -183,8 +183,8 @@ class TrimBench:
     def read_vout(self, code):
         name = f"trim_code{code:02d}"
         print(f"regulation: transient at code {code}", flush=True)
-        _, vectors = self.simulator.run(name, f"Regulation trim transient, code {code}",
-                                        transient_body(code, f"{name}.raw"), raw=f"{name}.raw")
+        _, vectors = self.simulator.run_transient(name, f"Regulation trim transient, code {code}",
+                                                  transient_body(code, f"{name}.raw"), raw=f"{name}.raw")
 
         # Judge the last window
         times = [float(each) for each in vector(vectors, "time")]

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 import mode_figures
-from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_START_FAILED, SimulationError, check_log,
-                         environment, run_deck)
+from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_OPTIONS, TRANSIENT_STALL, TRANSIENT_START_FAILED,
+                         SimulationError, check_log, environment, run_deck)
 import short_stress
 from short_stress import MeasureError, read_transient
 
@@ -17,10 +17,6 @@ BLOCK_INCLUDE = re.compile(r"(?m)^\.include cells/(?!plavr\.spice$)\S+\.spice\n"
 START_LINE = re.compile(r"(?m)^optran 0 0 0 (\S+) (\S+) 0$")
 TRAN_LINE = re.compile(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$")
 
-# A transient that the npn13G2 self-heating limiter stalls is taken again
-# with first-order integration, which cleared the stall it was tried on
-TRANSIENT_STALL = re.compile(r"timestep too small.*trouble with \S*npn13g2", re.IGNORECASE)
-TRANSIENT_RETRIES = ((None, None), ("maxord=1", None))
 # A printed figure, or a measure's line with the window or time it read
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
                     r"(?:\s+(?:from|to|at)=\s*\S+)*\s*$")
@@ -87,10 +83,9 @@ def run_transient(bench_path, header, netlist, folder, top_level):
     deck = Path(bench_path).read_text()
     name = Path(bench_path).stem
     deck_path = Path(folder) / f"{name}.sp"
-    for attempt, (options, largest) in enumerate(TRANSIENT_RETRIES):
-        deck_path.write_text(deck_for_transient(deck, header, netlist, top_level, options, largest))
-        print(f"{name}: options {options or 'as in the deck'}, largest step {largest or 'as in the deck'}",
-              flush=True)
+    for attempt, options in enumerate(TRANSIENT_OPTIONS):
+        deck_path.write_text(deck_for_transient(deck, header, netlist, top_level, options))
+        print(f"{name}: options {options or 'as in the deck'}", flush=True)
         try:
             return figures(run_deck(deck_path, name), required=False)
         except SimulationError as error:

@@ -110,3 +110,43 @@ def test_run_started(tmp_path):
     log, vectors = simulator.run_started("started", "started halver", body, raw="started.raw", start_time=1e-4)
     assert "optran 0 0 0 1e-06 0.0001 0" in (tmp_path / "started.sp").read_text()
     assert vectors["v(out)"][0] == pytest.approx(1.0, rel=1e-6)
+
+
+# A transient stalled in the npn13G2 limiter is taken again with first-order integration
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 6.25e-19: trouble with q.x.npn13g2_nx_vbic\n"
+
+
+def fake_deck_runs(monkeypatch, outcomes):
+    decks = []
+
+    def run_deck(deck_path, what, timeout=None):
+        decks.append(deck_path.read_text())
+        log, failed = outcomes[len(decks) - 1]
+        deck_path.with_suffix(".log").write_text(log)
+        if failed:
+            raise SimulationError(f"{what} failed")
+        return log
+
+    monkeypatch.setattr(ngspice_run, "run_deck", run_deck)
+    return decks
+
+
+def test_run_transient_retakes_a_stall(tmp_path, monkeypatch):
+    decks = fake_deck_runs(monkeypatch, [(STALL, True), ("done\n", False)])
+    simulator = ngspice_run.Simulator(tmp_path / "h", tmp_path / "n", tmp_path)
+    log, _ = simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
+    assert log == "done\n"
+    assert ".options" not in decks[0] and ".options maxord=1" in decks[1]
+    assert (tmp_path / "trim.stalled.log").read_text() == STALL
+
+
+def test_run_transient_other_failure_and_second_stall(tmp_path, monkeypatch):
+    simulator = ngspice_run.Simulator(tmp_path / "h", tmp_path / "n", tmp_path)
+    decks = fake_deck_runs(monkeypatch, [("Error: unknown\n", True)])
+    with pytest.raises(SimulationError):
+        simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
+    assert len(decks) == 1
+    decks = fake_deck_runs(monkeypatch, [(STALL, True), (STALL, True)])
+    with pytest.raises(SimulationError):
+        simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
+    assert len(decks) == 2

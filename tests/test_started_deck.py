@@ -205,7 +205,7 @@ def test_stalled_transient_taken_again(tmp_path, monkeypatch):
 
 def test_transient_stalled_every_way(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(TRAN_DECK)
-    fake_transients(monkeypatch, [(STALL, True)] * len(started_deck.TRANSIENT_RETRIES))
+    fake_transients(monkeypatch, [(STALL, True)] * len(started_deck.TRANSIENT_OPTIONS))
     with pytest.raises(SimulationError, match="every"):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
 
