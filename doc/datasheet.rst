@@ -223,6 +223,53 @@ final value (fb against 0.97 x VREF), and it is pulled low again when vout
 falls below about 0.93 of final, in power-down and while the core current
 is absent. Pull it up to vio or to a lower rail.
 
+The limits below hold at every corner and are project rows that CI runs.
+The typical figures come from ``signoff sim signoff/plavr.toml BENCH
+--corner tt`` with the extracted core, on the circuit before the last fixes
+of its review (the pull-up on the start-up's released node, the power-good
+thresholds at 0.97 and 0.93 and trtol=1), except the start-up row, which
+comes from the CI run of the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typ (tt)
+     - Limit
+   * - Supply current with en low
+     - 5.5 ms after en falls, no load
+     - 0.10 uA
+     - at most 1 uA
+   * - vout 5 ms after en falls
+     - 1 uF, no load
+     - 1.1 mV
+     - at most 0.1 V
+   * - en rising and falling thresholds
+     - 3.2 mV/us ramp, vio 2.7 and 3.6 V
+     - 0.81 to 0.85 V and 0.57 to 0.60 V
+     - 0.5 to 1.2 V, at least 0.15 V apart
+   * - Wake-up settling to 2%
+     - from 0 V and after 20 us low, 0 and 10 mA
+     - 83.9 us
+     - at most 200 us
+   * - Wake-up peak output
+     - as above
+     - 1.201 V
+     - at most 1.26 V
+   * - vout at the pgood release against final
+     - wake-up as above
+     - 0.968, one release
+     - at least 0.95, one release
+   * - vout at the pgood release against final
+     - start-up, both ramps and loads (CI, every corner)
+     - 0.967 (worst 0.966, ss_cold)
+     - at least 0.95, one release
+   * - Largest sg13_hv gate-source voltage
+     - regulation, 5 ms en low, wake-up, ff_hot
+     - judged by CI, not recorded here
+     - at most 3.0 V
+
 .. image:: wakeup.png
    :alt: en, vout and pgood at a wake-up from 0 V and after a 20 us en pulse, 10 mA, tt
 

@@ -61,11 +61,12 @@ move from 10 mA to no load at that corner.
 | Row | Limit | Worst figure | Where | Typical (tt) | Status |
 |---|---|---|---|---|---|
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
-| Quiescent current (function.iq_ua) | at most 60 uA at tt | 34.2 uA | tt, no load | 34.2 uA | met |
+| Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met (CI, with en and pgood) |
 | Output error after trim (regulation.error_pct) | at most 2.5% | 0.828% | tt, sample 2 of 8 | 0.303% without mismatch | met |
 | Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | 1.28% | ss_cold, worst-case sum | 1.23% | met (model) |
 | Untrimmed output error (regulation.untrimmed_pct) | reported | 3.64% | tt, sample 5 of 8 | 0.303% without mismatch | reported |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | 90.7 us | ss_cold, 10 mA, 10 us ramp | 68.6 us | met |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | 106.9 us | ss_cold, 10 mA, 10 us ramp | 78.8 us | met (CI, with en and pgood) |
+| Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ss_cold, no load, 1 ms ramp | 0.9673 | met (CI) |
 | Start-up at ss_cold with mismatch (project row) | at most 200 us | 100.7 us | ss_cold, sample 7 of 8 | | met |
 | Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
 | Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | 69.2 deg | met |
@@ -83,6 +84,15 @@ move from 10 mA to no load at that corner.
 | Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
 | Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.6 deg | ss_cold, no load | | met |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
+| Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | | | 0.10 uA | tt run |
+| Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | | | 1.1 mV | tt run |
+| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | | | 0.81 to 0.85 V (2.7 and 3.6 V) | tt run |
+| en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | | | 0.57 to 0.60 V | tt run |
+| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | | | 0.24 V | tt run |
+| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | | | 83.9 us (10 mA, from 0 V) | tt run |
+| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | | | 1.201 V | tt run |
+| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | | | 0.968 | tt run |
+| Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V at ff_hot | | | | judged by CI, not recorded here (design review F1 and F2) |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
@@ -93,7 +103,15 @@ core_loop_extracted is judged on the extracted core.
 
 The shorted output (`make short`, results in `doc/shorted_output.rst`) and
 the corner crossings (`make crossings`, results in
-`doc/corner_crossings.rst`) run outside CI.
+`doc/corner_crossings.rst`) run outside CI. Both documents were made on the
+circuit before the power-down mode and have not been rerun on it.
+
+Rows marked *tt run* come from `signoff sim signoff/plavr.toml BENCH
+--corner tt` on the power-down circuit before the last fixes of its review
+(the pull-up on the start-up's released node, the power-good thresholds at
+0.97 and 0.93, and trtol=1 for every simulation). CI runs every one of
+these rows at every corner, and the verdict of that run is the one that
+counts.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their measured figure and the reason. The datasheet is
@@ -131,7 +149,7 @@ While you design, run one bench at one corner, for example
 `signoff sim signoff/plavr.toml loop --corner tt`.
 
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
-present, and runs `make test`. On a clean clone, `.ci/run` (which runs `make test`) took 1310 s (about 22 minutes) of wall time on 8 cores, most of it in `signoff run`.
+present, and runs `make test`. Before the power-down mode, `.ci/run` took 1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. The power-down benches and the finer time steps (trtol=1) make it longer; the transients at tt and no load now take 10 to 18 CPU minutes each.
 
 ## Layout of the repository
 
