@@ -225,10 +225,12 @@ is absent. Pull it up to vio or to a lower rail.
 
 The limits below hold at every corner and are project rows that CI runs.
 The typical figures come from ``signoff sim signoff/plavr.toml BENCH
---corner tt`` with the extracted core, on the circuit before the last fixes
-of its review (the pull-up on the start-up's released node, the power-good
-thresholds at 0.97 and 0.93 and trtol=1), except the start-up row, which
-comes from the CI run of the final circuit.
+--corner tt`` with the extracted core. The supply current, the output
+after power-down and the en thresholds were run on the circuit before the
+last fixes of its review (the pull-up on the start-up's released node, the
+power-good thresholds at 0.97 and 0.93 and trtol=1). The wake-up rows come
+from the final circuit, with en also low for 100 us, and the start-up row
+from the CI run of the final circuit.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +252,8 @@ comes from the CI run of the final circuit.
      - 0.81 to 0.85 V and 0.57 to 0.60 V
      - 0.5 to 1.2 V, at least 0.15 V apart
    * - Wake-up settling to 2%
-     - from 0 V and after 20 us low, 0 and 10 mA
-     - 83.9 us
+     - from 0 V and after 20 and 100 us low, 0 and 10 mA
+     - 83.7 us
      - at most 200 us
    * - Wake-up peak output
      - as above
@@ -273,8 +275,9 @@ comes from the CI run of the final circuit.
 .. image:: wakeup.png
    :alt: en, vout and pgood at a wake-up from 0 V and after a 20 us en pulse, 10 mA, tt
 
-The wake-up curves come from the wakeup bench of the CI run at tt and
-10 mA, with the extracted core (``make plots``).
+The wake-up curves come from ``signoff sim signoff/plavr.toml wakeup
+--corner tt`` at 10 mA, with the extracted core, drawn by the wake-up plot
+of ``make plots``.
 
 Electrical characteristics
 --------------------------

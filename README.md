@@ -89,9 +89,9 @@ move from 10 mA to no load at that corner.
 | en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | | | 0.81 to 0.85 V (2.7 and 3.6 V) | tt run |
 | en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | | | 0.57 to 0.60 V | tt run |
 | en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | | | 0.24 V | tt run |
-| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | | | 83.9 us (10 mA, from 0 V) | tt run |
-| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | | | 1.201 V | tt run |
-| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | | | 0.968 | tt run |
+| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | | | 83.7 us (10 mA, from 0 V) | tt run, final circuit |
+| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | | | 1.201 V | tt run, final circuit |
+| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | | | 0.968 | tt run, final circuit |
 | Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V at ff_hot | | | | judged by CI, not recorded here (design review F1 and F2) |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
@@ -107,7 +107,8 @@ the corner crossings (`make crossings`, results in
 circuit before the power-down mode and have not been rerun on it.
 
 Rows marked *tt run* come from `signoff sim signoff/plavr.toml BENCH
---corner tt` on the power-down circuit before the last fixes of its review
+--corner tt`, those without *final circuit* on the power-down circuit
+before the last fixes of its review
 (the pull-up on the start-up's released node, the power-good thresholds at
 0.97 and 0.93, and trtol=1 for every simulation). CI runs every one of
 these rows at every corner, and the verdict of that run is the one that
