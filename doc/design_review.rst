@@ -295,6 +295,18 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        vref, and fourteen for the fall, about 0.93.
      - The block deck of the review, and rows startup_pgood and
        wakeup_pgood for the release. No row drives vout down slowly.
+   * - F5
+     - Found by the stress bench, not by the reviewer: 10 us into a rail
+       ramp to 3.6 V at ff_hot, the preset holds the start-up node
+       ``released`` at ground while c2 follows vio, so the lag clamp switch
+       xmcs sees 3.59 V gate-source. It predates the power-down mode. The
+       shorted-output scan starts at 400 us and never saw it.
+     - Serious
+     - Open, listed in ``signoff/pending``. The stress row scans from
+       300 us, over regulation, power-down and wake-up, as the plan's
+       table defines it.
+     - ``signoff sim signoff/plavr.toml stress --corner ff_hot``. No row
+       covers the ramp yet.
    * - F4
      - Not shown to fail: after an en pulse long enough for vout to sag
        to about 0.9 V while the core still runs, the start-up stays
