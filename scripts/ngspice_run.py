@@ -197,17 +197,21 @@ class Simulator:
 
     def run_started(self, name, title, body, raw=None, start_time=START_TIME):
         """Run a deck whose control block holds '{start}' for its optran line, retaking a stalled start."""
-        for step in START_STEPS:
+        # Every start step, then the first step with first-order integration
+        tries = [(step, None) for step in START_STEPS] + [(START_STEPS[0], option)
+                                                          for option in TRANSIENT_OPTIONS if option]
+        for step, options in tries:
             start = f"optran 0 0 0 {step:g} {start_time:g} 0"
+            text = body.replace("{start}", start)
             try:
-                log, vectors = self.run(name, title, body.replace("{start}", start), raw)
+                log, vectors = self.run(name, title, f".options {options}\n{text}" if options else text, raw)
                 check_log(log, title, OTHER_START)
                 return log, vectors
             except SimulationError as error:
                 log_path = self.folder / f"{name}.log"
                 log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-                if not TRANSIENT_START_FAILED.search(log) or step == START_STEPS[-1]:
+                if not TRANSIENT_START_FAILED.search(log) or (step, options) == tries[-1]:
                     raise
-                print(f"ngspice: {title} failed at {step * 1e6:g} us steps ({error}); taking the start again",
-                      flush=True)
+                print(f"ngspice: {title} failed at {step * 1e6:g} us steps, options {options or 'as given'} "
+                      f"({error}); taking the start again", flush=True)
         raise SimulationError(f"{title}: no start step")

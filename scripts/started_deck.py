@@ -35,14 +35,16 @@ def parse_step(text):
         raise SimulationError(f"start step {text!r} is not a number") from None
 
 
-def deck_for_step(deck, header, netlist, top_level, step):
-    """The bench deck on signoff's models and cells, with its start taken at this step."""
+def deck_for_step(deck, header, netlist, top_level, step, options=None):
+    """The bench deck on signoff's models and cells, with its start taken at this step and extra options."""
     if deck.count(TOP_INCLUDE) != 1:
         raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
     starts = START_LINE.findall(deck)
     if len(starts) != 1:
         raise SimulationError("the deck must hold one 'optran 0 0 0 STEP STOP 0' line")
     includes = f".include {header}\n.include {netlist}\n.include {top_level}"
+    if options:
+        includes += f"\n.options {options}"
     deck = BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
     return START_LINE.sub(lambda match: f"optran 0 0 0 {step:g} {match[2]} 0", deck)
 
@@ -108,9 +110,12 @@ def run(bench_path, header, netlist, folder, top_level):
         raise SimulationError(f"{bench_path} must hold one 'optran 0 0 0 STEP STOP 0' line")
     name = Path(bench_path).stem
     deck_path = Path(folder) / f"{name}.sp"
-    for step in start_steps(parse_step(starts[0][0])):
-        deck_path.write_text(deck_for_step(deck, header, netlist, top_level, step))
-        print(f"{name}: start at {step * 1e6:g} us steps", flush=True)
+    # Every start step, then the deck's own step with first-order integration
+    own = parse_step(starts[0][0])
+    tries = [(step, None) for step in start_steps(own)] + [(own, option) for option in TRANSIENT_OPTIONS if option]
+    for step, options in tries:
+        deck_path.write_text(deck_for_step(deck, header, netlist, top_level, step, options))
+        print(f"{name}: start at {step * 1e6:g} us steps, options {options or 'as in the deck'}", flush=True)
         try:
             log = run_deck(deck_path, f"{name} with {step * 1e6:g} us start steps")
             check_log(log, name, OTHER_START)

@@ -81,10 +81,19 @@ def test_no_retry_after_other_error(tmp_path, monkeypatch):
 
 def test_stall_at_every_step(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
-    count = len(started_deck.start_steps(1.1e-6))
+    count = len(started_deck.start_steps(1.1e-6)) + len(started_deck.TRANSIENT_OPTIONS) - 1
     fake_runs(monkeypatch, [("Transient op failed\n", True)] * count)
     with pytest.raises(SimulationError, match="every step"):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+
+
+def test_stall_at_every_step_then_first_order(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    count = len(started_deck.start_steps(1.1e-6))
+    steps = fake_runs(monkeypatch, [("Transient op failed\n", True)] * count + [("pm_deg = 57\n", False)])
+    assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"pm_deg": 57.0}
+    assert steps[-1] == "1.1e-06"
+    assert ".options maxord=1" in (tmp_path / "bench.sp").read_text()
 
 
 def test_newton_start_fails(tmp_path, monkeypatch):
