@@ -69,7 +69,7 @@ move from 10 mA to no load at that corner.
 | Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ss_cold, no load, 1 ms ramp | 0.9673 | met (CI) |
 | Start-up at ss_cold with mismatch (project row) | at most 200 us | 100.7 us | ss_cold, sample 7 of 8 | | met |
 | Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
-| Loop phase margin (loop.pm_deg) | at least 50 deg | 57.3 deg | ss_cold, 10 mA, 10 mOhm | 69.2 deg | met |
+| Loop phase margin (loop.pm_deg) | at least 50 deg | 56.9 deg | ss_cold, over the runs that started | | open: the start at ss_cold, 10 mOhm, no load stalls (`signoff/pending`) |
 | Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.6 deg | ss_cold, no load | 69.3 deg | met |
 | PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.1 dB | ss_cold, 10 mOhm | 70.7 dB | met |
 | PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
