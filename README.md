@@ -62,9 +62,9 @@ move from 10 mA to no load at that corner.
 |---|---|---|---|---|---|
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
 | Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met (CI, with en and pgood) |
-| Output error after trim (regulation.error_pct) | at most 2.5% | 0.828% | tt, sample 2 of 8 | 0.303% without mismatch | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | 0.828% before the power-down mode | tt, sample 2 of 8 | | open: operating points at -40 C, 2.7 V stall (`signoff/pending`) |
 | Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | 1.28% | ss_cold, worst-case sum | 1.23% | met (model) |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | 3.64% | tt, sample 5 of 8 | 0.303% without mismatch | reported |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | 3.64% before the power-down mode | tt, sample 5 of 8 | | open, as above |
 | Start-up settling to 2% (startup.settle_us) | at most 200 us | 106.9 us | ss_cold, 10 mA, 10 us ramp | 78.8 us | met (CI, with en and pgood) |
 | Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ss_cold, no load, 1 ms ramp | 0.9673 | met (CI) |
 | Start-up at ss_cold with mismatch (project row) | at most 200 us | 100.7 us | ss_cold, sample 7 of 8 | | met |
