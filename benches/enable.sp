@@ -14,7 +14,7 @@ rtrim3 trim3 vout 10k
 * en through 10 kOhm, up from 0 to 1.6 V and back at 5 mV/us
 ven endrive 0 pwl(0 0 50u 0 370u 1.6 500u 1.6 820u 0)
 ren endrive en 10k
-vpull pull 0 {vdd}
+vpull pull 0 pwl(0 0 10u {vdd})
 rpgood pgood pull 100k
 
 * output capacitor and a load that folds back below 0.5 V, as logic does

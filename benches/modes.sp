@@ -19,7 +19,7 @@ rtrim3 trim3 vout 10k
 .param en_back = {case == 2 ? 1 : 0}
 ven endrive 0 pwl(0 0 10u {vdd * en_start} 40u {vdd * en_start} 40.1u 0 60u 0 60.1u {vdd * en_back})
 ren endrive en 10k
-vpull pull 0 {vdd}
+vpull pull 0 pwl(0 0 10u {vdd})
 rpgood pgood pull 100k
 
 * output capacitor and a load that folds back below 0.5 V, as logic does

@@ -1,6 +1,9 @@
 PLAVR output noise, 10 Hz to 100 kHz
 .include cells/plavr.spice
 
+* KLU, the configurations' solver, breaks .noise
+.options sparse
+
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vio 0.5
 

@@ -13,9 +13,10 @@ rtrim3 trim3 vout 10k
 
 * en high through 10 kOhm until 400 us, then low with a 100 ns edge. pgood
 * is pulled up from its own source, so that i(vsupply) is the regulator's.
-ven endrive 0 pwl(0 {vdd} 400u {vdd} 400.1u 0)
+* Both rise with the rail, so the first operating point is all zero.
+ven endrive 0 pwl(0 0 10u {vdd} 400u {vdd} 400.1u 0)
 ren endrive en 10k
-vpull pull 0 {vdd}
+vpull pull 0 pwl(0 0 10u {vdd})
 rpgood pgood pull 100k
 
 * output capacitor, no load

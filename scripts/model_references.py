@@ -310,6 +310,9 @@ set num_threads=1
             for index, temp in enumerate(self.sweep_temps))
         analysis = f"noise v(ea) vinp {NOISE_SWEEP} 1\nsetplot noise1\nwrite {{name}}_noise.raw\n" if with_noise else ""
         return f"""
+* KLU, the configurations' solver, breaks .noise
+.options sparse
+
 vvio vio 0 dc {self.vdd:g}
 
 * bias mirror fed with the core's copy current
@@ -392,6 +395,9 @@ set num_threads=1
                          for bit in TRIM_BITS)
         trim_nets = " ".join(f"trim{bit}" for bit in TRIM_BITS)
         body = f"""
+* KLU, the configurations' solver, breaks .noise
+.options sparse
+
 vvout vout 0 dc {vout:.9g} ac 1
 
 * code {DEFAULT_CODE}

@@ -27,10 +27,46 @@ OTHER_START = re.compile(r"starting (dynamic |true )?gmin stepping|starting sour
 START_STEPS = (1e-6, 1.1e-6, 0.9e-6, 1.2e-6, 0.8e-6, 1.3e-6, 0.7e-6)
 START_TIME = 3e-3
 
-# A transient that the npn13G2 self-heating limiter stalls is taken again
-# with first-order integration, which cleared the stall it was tried on
-TRANSIENT_STALL = re.compile(r"timestep too small.*trouble with \S*npn13g2", re.IGNORECASE)
-TRANSIENT_OPTIONS = (None, "maxord=1")
+# The configurations solve with KLU, which factors the regulator's matrix
+# about thirty times faster than the default solver, and which stops a start
+# it cannot take at its first steps, within a second or two. So every step is
+# tried on KLU first, then on the default solver ('sparse'), and last with
+# first-order integration as well.
+START_OPTIONS = (None, "sparse")
+LAST_START = "sparse maxord=1"
+
+
+def start_tries(steps=START_STEPS):
+    """(step, options) of every start in the order tried."""
+    steps = list(steps)
+    return [(step, options) for options in START_OPTIONS for step in steps] + [(steps[0], LAST_START)]
+
+
+# A transient that stops with a time step too small, most often in the
+# npn13G2 self-heating limiter or on a singular KLU matrix, is taken again
+# with first-order integration, then on the default solver
+TRANSIENT_STALL = re.compile(r"timestep too small", re.IGNORECASE)
+TRANSIENT_OPTIONS = (None, "maxord=1", "sparse")
+
+
+def retaken(tries, attempt, log_path, stalled, what):
+    """attempt(each) for each of tries until one returns; only a failure whose log matches stalled is taken again.
+
+    The log of every stalled try is kept beside the next one as NAME.stalledN.log.
+    """
+    log_path = Path(log_path)
+    for index, each in enumerate(tries):
+        try:
+            return attempt(each)
+        except SimulationError as error:
+            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+            if not stalled.search(text):
+                raise
+            log_path.rename(log_path.with_suffix(f".stalled{index + 1}.log"))
+            if index == len(tries) - 1:
+                raise SimulationError(f"{what} stalled every way it was tried, last: {error}") from None
+            print(f"{what}: stalled ({error}); taking it again", flush=True)
+    raise SimulationError(f"{what}: nothing to try")
 
 
 class SimulationError(RuntimeError):
@@ -182,36 +218,20 @@ class Simulator:
         return log, read_raw(raw_path)
 
     def run_transient(self, name, title, body, raw=None):
-        """Run a transient deck, retaken with other options when the self-heating limiter stalls it."""
-        for options in TRANSIENT_OPTIONS:
-            try:
-                return self.run(name, title, f".options {options}\n{body}" if options else body, raw)
-            except SimulationError as error:
-                log_path = self.folder / f"{name}.log"
-                log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-                if not TRANSIENT_STALL.search(log) or options == TRANSIENT_OPTIONS[-1]:
-                    raise
-                log_path.rename(log_path.with_suffix(".stalled.log"))
-                print(f"ngspice: {title} stalled ({error}); taking it again", flush=True)
-        raise SimulationError(f"{title}: no options to run with")
+        """Run a transient deck, retaken with other options when it stalls."""
+        def attempt(options):
+            return self.run(name, title, f".options {options}\n{body}" if options else body, raw)
+
+        return retaken(TRANSIENT_OPTIONS, attempt, self.folder / f"{name}.log", TRANSIENT_STALL, title)
 
     def run_started(self, name, title, body, raw=None, start_time=START_TIME):
         """Run a deck whose control block holds '{start}' for its optran line, retaking a stalled start."""
-        # Every start step, then the first step with first-order integration
-        tries = [(step, None) for step in START_STEPS] + [(START_STEPS[0], option)
-                                                          for option in TRANSIENT_OPTIONS if option]
-        for step, options in tries:
-            start = f"optran 0 0 0 {step:g} {start_time:g} 0"
-            text = body.replace("{start}", start)
-            try:
-                log, vectors = self.run(name, title, f".options {options}\n{text}" if options else text, raw)
-                check_log(log, title, OTHER_START)
-                return log, vectors
-            except SimulationError as error:
-                log_path = self.folder / f"{name}.log"
-                log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-                if not TRANSIENT_START_FAILED.search(log) or (step, options) == tries[-1]:
-                    raise
-                print(f"ngspice: {title} failed at {step * 1e6:g} us steps, options {options or 'as given'} "
-                      f"({error}); taking the start again", flush=True)
-        raise SimulationError(f"{title}: no start step")
+        def attempt(step_options):
+            step, options = step_options
+            text = body.replace("{start}", f"optran 0 0 0 {step:g} {start_time:g} 0")
+            print(f"ngspice: {title} started at {step * 1e6:g} us steps, options {options or 'as given'}", flush=True)
+            log, vectors = self.run(name, title, f".options {options}\n{text}" if options else text, raw)
+            check_log(log, title, OTHER_START)
+            return log, vectors
+
+        return retaken(start_tries(), attempt, self.folder / f"{name}.log", TRANSIENT_START_FAILED, title)

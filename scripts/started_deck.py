@@ -6,7 +6,7 @@ from pathlib import Path
 
 import mode_figures
 from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_OPTIONS, TRANSIENT_STALL, TRANSIENT_START_FAILED,
-                         SimulationError, check_log, environment, run_deck)
+                         SimulationError, check_log, environment, retaken, run_deck, start_tries)
 import short_stress
 from short_stress import MeasureError, read_transient
 
@@ -35,33 +35,29 @@ def parse_step(text):
         raise SimulationError(f"start step {text!r} is not a number") from None
 
 
-def deck_for_step(deck, header, netlist, top_level, step, options=None):
-    """The bench deck on signoff's models and cells, with its start taken at this step and extra options."""
+def on_signoff_cells(deck, header, netlist, top_level, options=None):
+    """The deck on signoff's models and cells in place of its own, with extra options."""
     if deck.count(TOP_INCLUDE) != 1:
         raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
-    starts = START_LINE.findall(deck)
-    if len(starts) != 1:
-        raise SimulationError("the deck must hold one 'optran 0 0 0 STEP STOP 0' line")
     includes = f".include {header}\n.include {netlist}\n.include {top_level}"
     if options:
         includes += f"\n.options {options}"
-    deck = BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
+    return BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
+
+
+def deck_for_step(deck, header, netlist, top_level, step, options=None):
+    """The bench deck on signoff's models and cells, with its start taken at this step and extra options."""
+    if len(START_LINE.findall(deck)) != 1:
+        raise SimulationError("the deck must hold one 'optran 0 0 0 STEP STOP 0' line")
+    deck = on_signoff_cells(deck, header, netlist, top_level, options)
     return START_LINE.sub(lambda match: f"optran 0 0 0 {step:g} {match[2]} 0", deck)
 
 
-def deck_for_transient(deck, header, netlist, top_level, options=None, largest=None):
-    """The transient deck on signoff's models and cells, with extra options and its largest step if given."""
-    if deck.count(TOP_INCLUDE) != 1:
-        raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
+def deck_for_transient(deck, header, netlist, top_level, options=None):
+    """The transient deck on signoff's models and cells, with extra options."""
     if len(TRAN_LINE.findall(deck)) != 1:
         raise SimulationError("the deck must hold one 'tran STEP STOP START LARGEST' line")
-    includes = f".include {header}\n.include {netlist}\n.include {top_level}"
-    if options:
-        includes += f"\n.options {options}"
-    deck = BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
-    if largest is None:
-        return deck
-    return TRAN_LINE.sub(lambda match: f"tran {match[1]} {match[2]} {match[3]} {largest}", deck)
+    return on_signoff_cells(deck, header, netlist, top_level, options)
 
 
 def figures(log, required=True):
@@ -81,24 +77,17 @@ def figures(log, required=True):
 
 
 def run_transient(bench_path, header, netlist, folder, top_level):
-    """Run a transient deck, retaken another way when the self-heating limiter stalls it."""
+    """Run a transient deck, retaken another way when it stalls."""
     deck = Path(bench_path).read_text()
     name = Path(bench_path).stem
     deck_path = Path(folder) / f"{name}.sp"
-    for attempt, options in enumerate(TRANSIENT_OPTIONS):
+
+    def attempt(options):
         deck_path.write_text(deck_for_transient(deck, header, netlist, top_level, options))
         print(f"{name}: options {options or 'as in the deck'}", flush=True)
-        try:
-            return figures(run_deck(deck_path, name), required=False)
-        except SimulationError as error:
-            log_path = deck_path.with_suffix(".log")
-            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
-            if not TRANSIENT_STALL.search(text):
-                raise
-            # Keep the stalled run's log beside the next one
-            log_path.rename(log_path.with_suffix(f".stalled{attempt + 1}.log"))
-            print(f"{name}: the transient stalled ({error}); taking it again", flush=True)
-    raise SimulationError(f"{name}: the transient stalled at every step")
+        return figures(run_deck(deck_path, name), required=False)
+
+    return retaken(TRANSIENT_OPTIONS, attempt, deck_path.with_suffix(".log"), TRANSIENT_STALL, name)
 
 
 def run(bench_path, header, netlist, folder, top_level):
@@ -110,23 +99,18 @@ def run(bench_path, header, netlist, folder, top_level):
         raise SimulationError(f"{bench_path} must hold one 'optran 0 0 0 STEP STOP 0' line")
     name = Path(bench_path).stem
     deck_path = Path(folder) / f"{name}.sp"
-    # Every start step, then the deck's own step with first-order integration
-    own = parse_step(starts[0][0])
-    tries = [(step, None) for step in start_steps(own)] + [(own, option) for option in TRANSIENT_OPTIONS if option]
-    for step, options in tries:
+
+    def attempt(step_options):
+        step, options = step_options
         deck_path.write_text(deck_for_step(deck, header, netlist, top_level, step, options))
         print(f"{name}: start at {step * 1e6:g} us steps, options {options or 'as in the deck'}", flush=True)
-        try:
-            log = run_deck(deck_path, f"{name} with {step * 1e6:g} us start steps")
-            check_log(log, name, OTHER_START)
-            return figures(log)
-        except SimulationError as error:
-            log_path = deck_path.with_suffix(".log")
-            text = log_path.read_text(errors="replace") if log_path.is_file() else ""
-            if not TRANSIENT_START_FAILED.search(text):
-                raise
-            print(f"{name}: the start stalled ({error}); taking it again", flush=True)
-    raise SimulationError(f"{name}: the start stalled at every step")
+        log = run_deck(deck_path, f"{name} with {step * 1e6:g} us start steps")
+        check_log(log, name, OTHER_START)
+        return figures(log)
+
+    # The deck's own step first
+    tries = start_tries(start_steps(parse_step(starts[0][0])))
+    return retaken(tries, attempt, deck_path.with_suffix(".log"), TRANSIENT_START_FAILED, name)
 
 
 def main(bench):

@@ -137,7 +137,7 @@ def test_run_transient_retakes_a_stall(tmp_path, monkeypatch):
     log, _ = simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
     assert log == "done\n"
     assert ".options" not in decks[0] and ".options maxord=1" in decks[1]
-    assert (tmp_path / "trim.stalled.log").read_text() == STALL
+    assert (tmp_path / "trim.stalled1.log").read_text() == STALL
 
 
 def test_run_transient_other_failure_and_second_stall(tmp_path, monkeypatch):
@@ -146,7 +146,8 @@ def test_run_transient_other_failure_and_second_stall(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
     assert len(decks) == 1
-    decks = fake_deck_runs(monkeypatch, [(STALL, True), (STALL, True)])
-    with pytest.raises(SimulationError):
+    count = len(ngspice_run.TRANSIENT_OPTIONS)
+    decks = fake_deck_runs(monkeypatch, [(STALL, True)] * count)
+    with pytest.raises(SimulationError, match="every way"):
         simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
-    assert len(decks) == 2
+    assert len(decks) == count and ".options sparse" in decks[-1]

@@ -260,11 +260,13 @@ def test_other_failures_are_not_taken_again(monkeypatch, tmp_path):
 
 
 def test_start_that_fails_at_every_step_fails(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, [START_FAILED] * 8)
+    count = 2 * len(ngspice_run.START_STEPS) + 1
+    calls = fake_runs(monkeypatch, [START_FAILED] * count)
     with pytest.raises(SimulationError, match="Transient op failed"):
         bench(tmp_path).operating_point(8, -40, 3.6, 0.01)
-    assert len(calls) == len(ngspice_run.START_STEPS) + 1 == 8
-    assert ".options maxord=1" in calls[-1]
+    assert len(calls) == len(ngspice_run.start_tries()) == count == 15
+    assert ".options" not in calls[0] and ".options sparse\n" in calls[7]
+    assert ".options sparse maxord=1" in calls[-1]
 
 
 def test_start_from_newton_is_not_accepted(monkeypatch, tmp_path):

@@ -81,19 +81,29 @@ def test_no_retry_after_other_error(tmp_path, monkeypatch):
 
 def test_stall_at_every_step(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
-    count = len(started_deck.start_steps(1.1e-6)) + len(started_deck.TRANSIENT_OPTIONS) - 1
+    count = len(started_deck.start_tries(started_deck.start_steps(1.1e-6)))
     fake_runs(monkeypatch, [("Transient op failed\n", True)] * count)
-    with pytest.raises(SimulationError, match="every step"):
+    with pytest.raises(SimulationError, match="every"):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
 
 
-def test_stall_at_every_step_then_first_order(tmp_path, monkeypatch):
+def test_stall_at_every_step_on_klu_then_default_solver(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
     count = len(started_deck.start_steps(1.1e-6))
     steps = fake_runs(monkeypatch, [("Transient op failed\n", True)] * count + [("pm_deg = 57\n", False)])
     assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"pm_deg": 57.0}
+    assert steps[0] == steps[-1] == "1.1e-06" and len(steps) == count + 1
+    assert ".options sparse\n" in (tmp_path / "bench.sp").read_text()
+    assert (tmp_path / f"bench.stalled{count}.log").is_file()
+
+
+def test_last_start_on_first_order(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(DECK)
+    count = len(started_deck.start_tries(started_deck.start_steps(1.1e-6)))
+    steps = fake_runs(monkeypatch, [("Transient op failed\n", True)] * (count - 1) + [("pm_deg = 57\n", False)])
+    assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"pm_deg": 57.0}
     assert steps[-1] == "1.1e-06"
-    assert ".options maxord=1" in (tmp_path / "bench.sp").read_text()
+    assert ".options sparse maxord=1" in (tmp_path / "bench.sp").read_text()
 
 
 def test_newton_start_fails(tmp_path, monkeypatch):
@@ -173,9 +183,9 @@ STALL = ("doAnalyses: TRAN:  Timestep too small; time = 0.0005, timestep = 6.25e
 
 
 def test_deck_for_transient():
-    text = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice", "maxord=1", "100n")
+    text = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice", "maxord=1")
     assert ".include /h.spice\n.include /n.spice\n.include /t.spice\n.options maxord=1" in text
-    assert "tran 50n 1m 0 100n" in text and "cells/" not in text
+    assert "tran 50n 1m 0 500n" in text and "cells/" not in text
     plain = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice")
     assert "tran 50n 1m 0 500n" in plain and ".options" not in plain
 
@@ -219,10 +229,16 @@ def test_transient_stalled_every_way(tmp_path, monkeypatch):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
 
 
+def test_transient_taken_on_the_default_solver_last(tmp_path, monkeypatch):
+    (tmp_path / "bench.sp").write_text(TRAN_DECK)
+    decks = fake_transients(monkeypatch, [(STALL, True), (STALL, True), ("settle_us = 75\n", False)])
+    assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"settle_us": 75.0}
+    assert ".options maxord=1" in decks[1] and ".options sparse" in decks[2]
+
+
 def test_other_transient_failure_not_taken_again(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(TRAN_DECK)
-    decks = fake_transients(monkeypatch, [("Timestep too small; trouble with node \"vio\"\n", True),
-                                          ("settle_us = 75\n", False)])
+    decks = fake_transients(monkeypatch, [("Error: unknown subcircuit\n", True), ("settle_us = 75\n", False)])
     with pytest.raises(SimulationError):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
     assert len(decks) == 1
