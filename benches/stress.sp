@@ -29,9 +29,9 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 
 .control
 set num_threads=1
-* record from 300 us, once the start-up has ended, so that the scan
-* covers regulation, power-down and wake-up
-tran 50n 5.8m 300u 2u
+* record from the start, so that the scan covers the rail ramp and the
+* start-up, regulation, power-down and wake-up
+tran 50n 5.8m 0 2u
 
 * every node for the stress scan
 write stress.raw

@@ -16,9 +16,9 @@ xmc2 pb pb c1 vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; l
 xmc1 c1 c1 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; mirror reference for the floor sink
 
 * enabled-only supply for the logic loads
-xmh3 vhi vhi h2 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; takes the supply that the loads leave, below 2.7 V
-xmh2 h2 h2 h1 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three diodes keep vhi below 3.0 V at 2 uA
-xmh1 h1 h1 hs vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmh3 vhi vhi h2 vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the supply that the loads leave, below 2.7 V
+xmh2 h2 h2 h1 vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three wide diodes keep vhi below 3.0 V at 2 uA, also slow and cold
+xmh1 h1 h1 hs vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmhs hs enl vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; connects the clamp only while enabled
 xmb1 vhi pr vio vio sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1:1 with the reference
 xmb2 vhi pr vio vio sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two units cover a 1 uA logic load at tt and ff_hot
@@ -57,10 +57,9 @@ xmn2 disl enl vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * output discharge
 xmd vout disl vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 500 Ohm, 1 uF below 0.1 V in about 1.5 ms, small gate charge on vhi
 
-* floor rail near VIO - 2.5 V
-xmf4 vio f3 f3 vio sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; four diodes, about 2.4 V at ff_hot
-xmf3 f3 f2 f2 f3 sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; body on source, no body effect
-xmf2 f2 f1 f1 f2 sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* floor rail three diodes below VIO
+xmf3 vio f2 f2 vio sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; three diodes, so the cascode xmkh stays below 3.0 V slow and cold at 3.6 V
+xmf2 f2 f1 f1 f2 sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; body on source, no body effect
 xmf1 f1 floor floor f1 sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfs floor c1 vss vss sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a tenth of the clamp current
 xcf floor vss cap_cmim w=8u l=8u ; keeps the cascode gates quiet

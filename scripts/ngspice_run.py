@@ -28,18 +28,18 @@ START_STEPS = (1e-6, 1.1e-6, 0.9e-6, 1.2e-6, 0.8e-6, 1.3e-6, 0.7e-6)
 START_TIME = 3e-3
 
 # The configurations solve with KLU, which factors the regulator's matrix
-# about thirty times faster than the default solver, and which stops a start
-# it cannot take at its first steps, within a second or two. So every step is
-# tried on KLU first, then on the default solver ('sparse'), and last with
-# first-order integration as well.
-START_OPTIONS = (None, "sparse")
+# about thirty times faster than the default solver. A start on KLU either
+# fails at its first steps within a second or two, or, at steps near 1 us,
+# can crawl for many minutes, so KLU takes the short steps and the default
+# solver ('sparse') the longer ones, last with first-order integration too.
+KLU_STEPS = (2e-7, 1e-7, 1.5e-7, 2.5e-7)
 LAST_START = "sparse maxord=1"
 
 
 def start_tries(steps=START_STEPS):
     """(step, options) of every start in the order tried."""
     steps = list(steps)
-    return [(step, options) for options in START_OPTIONS for step in steps] + [(steps[0], LAST_START)]
+    return [(step, None) for step in KLU_STEPS] + [(step, "sparse") for step in steps] + [(steps[0], LAST_START)]
 
 
 # A transient that stops with a time step too small, most often in the
@@ -186,6 +186,97 @@ def vector(vectors, name):
         raise SimulationError(f"raw file lacks {name}") from None
 
 
+# The settled start: a transient from zero with the rail ramped over 10 us,
+# on KLU, then the operating point by Newton from every node of its last
+# point. The transient takes seconds where a start by optran takes a minute,
+# and Newton lands on the true DC point rather than where the slow lag
+# network has got to by the end. Newton runs on the default solver, since
+# KLU cannot take nodesets.
+SUPPLY_LINE = re.compile(r"(?mi)^(vsupply\s+supply\s+0\s+)(?:dc\s+)?(\S+).*$")
+LATER_CHANGE = re.compile(r"(?mi)^\s*(option\s+temp|alterparam|reset)\b")
+SETTLE_RAMP = 10e-6
+SETTLE_STEP = 0.5e-6
+SETTLE_LARGEST = 10e-6
+SETTLE_WINDOW = 10e-6
+# Newton alone: a failed iteration falls to a 1 ns transient start, which is refused
+NEWTON_START = "optran 1 0 0 1n 1n 0"
+NOT_NEWTON = re.compile(r"transient op started|starting (dynamic |true )?gmin stepping|starting source stepping",
+                        re.IGNORECASE)
+# Largest move of vout from the transient's last point to the operating point
+SETTLED_VOUT = 5e-3
+
+
+def settling_deck(deck, start, stop, raw_name):
+    """The started deck as a transient from zero that writes its last 10 us to raw_name.
+
+    start is the text of the deck's start line. None where the deck has no single rail
+    source vsupply, or changes its temperature or parameters after the start.
+    """
+    if len(SUPPLY_LINE.findall(deck)) != 1 or deck.count(start) != 1:
+        return None
+    head, tail = deck.split(start)
+    control = head.rfind(".control")
+    if control < 0 or LATER_CHANGE.search(tail):
+        return None
+    netlist = SUPPLY_LINE.sub(lambda match: f"{match[1]}pwl(0 0 {SETTLE_RAMP:g} {match[2]})", head[:control])
+    # The control lines before the start, but for saves, which would leave nodes out
+    before = [line for line in head[control:].splitlines() if not line.strip().lower().startswith("save")]
+    return (netlist + "\n".join(before) + f"\ntran {SETTLE_STEP:g} {stop:g} {stop - SETTLE_WINDOW:g} "
+            f"{SETTLE_LARGEST:g}\nwrite {raw_name}\n.endc\n.end\n")
+
+
+def nodesets(vectors):
+    """.nodeset lines for every circuit node at the last point; the models' inner nodes are left out."""
+    lines = [f".nodeset {name}={values[-1].real:.12g}" for name, values in vectors.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise SimulationError("the settling transient wrote no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def newton_deck(deck, start, nodeset_file, vout):
+    """The started deck with its start by Newton from the nodesets, checked against the transient's vout."""
+    head, tail = deck.split(start)
+    control = head.rfind(".control")
+    lines = tail.split("\n")
+    for index, line in enumerate(lines):
+        if line.strip() == "op":
+            lines[index + 1:index + 1] = [f"if abs(v(vout) - {vout:.12g}) > {SETTLED_VOUT:g}",
+                                          '  echo "Error: the operating point left the settled transient"',
+                                          "end"]
+            break
+    return (head[:control] + f".options sparse\n.include {nodeset_file}\n" + head[control:] + NEWTON_START
+            + "\n".join(lines))
+
+
+def settled_start(deck, start, stop, folder, name, run_transient, run_newton):
+    """Run a started deck from a settling transient; None where it does not fit or fails.
+
+    run_transient(text, raw_name) runs the transient and returns its vectors; run_newton(text)
+    runs the Newton deck and returns its log and whatever else the caller wants, as (log, result).
+    """
+    folder = Path(folder)
+    raw_name = f"{name}_settle.raw"
+    transient = settling_deck(deck, start, stop, raw_name)
+    if transient is None:
+        return None
+    try:
+        vectors = run_transient(transient, raw_name)
+        nodeset_file = folder / f"{name}_nodesets.spice"
+        nodeset_file.write_text(nodesets(vectors))
+        log, result = run_newton(newton_deck(deck, start, nodeset_file, vector(vectors, "v(vout)")[-1].real))
+        check_log(log, name, NOT_NEWTON)
+        return result
+    except SimulationError as error:
+        log_path = folder / f"{name}.log"
+        if log_path.is_file():
+            log_path.rename(log_path.with_suffix(".settled.log"))
+        print(f"{name}: the settled start failed ({error}); starting it by transient instead", flush=True)
+        return None
+    finally:
+        (folder / raw_name).unlink(missing_ok=True)
+
+
 class Simulator:
     """Writes decks around the signoff header and netlist, runs them, reads their raw files."""
 
@@ -225,7 +316,19 @@ class Simulator:
         return retaken(TRANSIENT_OPTIONS, attempt, self.folder / f"{name}.log", TRANSIENT_STALL, title)
 
     def run_started(self, name, title, body, raw=None, start_time=START_TIME):
-        """Run a deck whose control block holds '{start}' for its optran line, retaking a stalled start."""
+        """Run a deck whose control block holds '{start}' for its start, from a settling transient where
+        it fits, else by optran, retaking a stalled start."""
+        def settle(text, raw_name):
+            return self.run_transient(f"{name}_settle", f"{title}, settling", text, raw=raw_name)[1]
+
+        def newton(text):
+            log, vectors = self.run(name, title, text, raw)
+            return log, (log, vectors)
+
+        settled = settled_start(body, "{start}", start_time, self.folder, name, settle, newton)
+        if settled is not None:
+            return settled
+
         def attempt(step_options):
             step, options = step_options
             text = body.replace("{start}", f"optran 0 0 0 {step:g} {start_time:g} 0")

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import mode_figures
 from ngspice_run import (OTHER_START, START_STEPS, TRANSIENT_OPTIONS, TRANSIENT_STALL, TRANSIENT_START_FAILED,
-                         SimulationError, check_log, environment, retaken, run_deck, start_tries)
+                         SimulationError, check_log, environment, read_raw, retaken, run_deck, settled_start,
+                         start_tries)
 import short_stress
 from short_stress import MeasureError, read_transient
 
@@ -60,6 +61,14 @@ def deck_for_transient(deck, header, netlist, top_level, options=None):
     return on_signoff_cells(deck, header, netlist, top_level, options)
 
 
+def write_with_options(path, text, options):
+    """Write the deck with extra options before its control block, after the header's; return its path."""
+    if options:
+        text = text.replace("\n.control", f"\n.options {options}\n.control", 1)
+    Path(path).write_text(text)
+    return Path(path)
+
+
 def figures(log, required=True):
     """Every 'name = number' line that the deck printed; a name printed twice must agree."""
     found = {}
@@ -99,6 +108,26 @@ def run(bench_path, header, netlist, folder, top_level):
         raise SimulationError(f"{bench_path} must hold one 'optran 0 0 0 STEP STOP 0' line")
     name = Path(bench_path).stem
     deck_path = Path(folder) / f"{name}.sp"
+
+    # From a settling transient where the deck fits it
+    def settle(text, raw_name):
+        settle_path = Path(folder) / f"{name}_settle.sp"
+        settle_path.write_text(text)
+        retaken(TRANSIENT_OPTIONS, lambda options: run_deck(
+            write_with_options(settle_path, text, options), f"{name} settling"),
+            settle_path.with_suffix(".log"), TRANSIENT_STALL, f"{name} settling")
+        return read_raw(Path(folder) / raw_name)
+
+    def newton(text):
+        deck_path.write_text(text)
+        print(f"{name}: start by Newton from the settled transient", flush=True)
+        log = run_deck(deck_path, f"{name} from the settled transient")
+        return log, figures(log)
+
+    full = on_signoff_cells(deck, header, netlist, top_level)
+    settled = settled_start(full, START_LINE.search(full)[0], parse_step(starts[0][1]), folder, name, settle, newton)
+    if settled is not None:
+        return settled
 
     def attempt(step_options):
         step, options = step_options

@@ -104,6 +104,14 @@ def test_pgood_already_high_counts_at_the_edge():
     assert figures["pgood_fraction"] == pytest.approx(0.0, abs=5e-3)
 
 
+def wake_after_pulse(fall, rise, release):
+    """A wake-up whose en is high, low from fall and high again from rise."""
+    vectors = wake(en_rise=rise, release=release)
+    time = vectors["time"]
+    vectors["v(en)"] = np.where((time < fall) | (time >= rise), 3.3, 0.0)
+    return vectors
+
+
 def test_no_release_gives_no_fraction():
     vectors = wake()
     vectors["v(pgood)"] = np.zeros_like(vectors["time"])
@@ -113,9 +121,7 @@ def test_no_release_gives_no_fraction():
 
 
 def test_wakeup_from_the_last_en_edge():
-    vectors = wake(en_rise=300e-6, release=380e-6)
-    time = vectors["time"]
-    vectors["v(en)"] = np.where((time < 200e-6) | (time >= 300e-6), 3.3, 0.0)
+    vectors = wake_after_pulse(fall=200e-6, rise=300e-6, release=380e-6)
     figures = mode_figures.wakeup_figures(vectors)
     assert figures["settle_us"] == pytest.approx(20 * math.log(50), rel=0.01)
 
@@ -189,9 +195,7 @@ def test_modes_ending_off():
 
 
 def test_modes_ending_on():
-    vectors = wake(en_rise=60e-6, release=150e-6)
-    time = vectors["time"]
-    vectors["v(en)"] = np.where((time < 40e-6) | (time >= 60e-6), 3.3, 0.0)
+    vectors = wake_after_pulse(fall=40e-6, rise=60e-6, release=150e-6)
     figures = mode_figures.modes_figures(vectors)
     assert figures["settle_us"] == pytest.approx(20 * math.log(50), rel=0.01)
     assert figures["pgood_releases"] == 1

@@ -9,9 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import ngspice_run  # noqa: E402
 from ngspice_run import SimulationError  # noqa: E402
+from fake_ngspice import fake_run_deck  # noqa: E402
 
 
 def run_case(tmp_path, case, filetype):
@@ -108,7 +110,7 @@ def test_run_started(tmp_path):
     simulator = ngspice_run.Simulator(header, netlist, tmp_path)
     body = "vin in 0 {vdd}\nx1 in out halver\n.control\n{start}\nop\nwrite started.raw\n.endc"
     log, vectors = simulator.run_started("started", "started halver", body, raw="started.raw", start_time=1e-4)
-    assert "optran 0 0 0 1e-06 0.0001 0" in (tmp_path / "started.sp").read_text()
+    assert "optran 0 0 0 2e-07 0.0001 0" in (tmp_path / "started.sp").read_text()
     assert vectors["v(out)"][0] == pytest.approx(1.0, rel=1e-6)
 
 
@@ -117,18 +119,7 @@ STALL = "doAnalyses: TRAN:  Timestep too small; time = 4e-05, timestep = 6.25e-1
 
 
 def fake_deck_runs(monkeypatch, outcomes):
-    decks = []
-
-    def run_deck(deck_path, what, timeout=None):
-        decks.append(deck_path.read_text())
-        log, failed = outcomes[len(decks) - 1]
-        deck_path.with_suffix(".log").write_text(log)
-        if failed:
-            raise SimulationError(f"{what} failed")
-        return log
-
-    monkeypatch.setattr(ngspice_run, "run_deck", run_deck)
-    return decks
+    return fake_run_deck(monkeypatch, ngspice_run, outcomes)
 
 
 def test_run_transient_retakes_a_stall(tmp_path, monkeypatch):
@@ -151,3 +142,70 @@ def test_run_transient_other_failure_and_second_stall(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="every way"):
         simulator.run_transient("trim", "Trim", "tran 1n 1u\n")
     assert len(decks) == count and ".options sparse" in decks[-1]
+
+
+# The settled start: a transient from zero with the rail ramped, then Newton from its last point
+STARTED = ("vsupply supply 0 dc {vdd} ac 1\nr1 supply vout 1k\nr2 vout 0 1k\n"
+           ".control\nset num_threads=1\noption temp=40\nsave v(vout)\n{start}\nop\nwrite started.raw\n.endc")
+
+
+def test_settling_deck():
+    text = ngspice_run.settling_deck(STARTED, "{start}", 3e-3, "x_settle.raw")
+    assert "vsupply supply 0 pwl(0 0 1e-05 {vdd})" in text and "ac 1" not in text
+    assert "option temp=40" in text and "save" not in text and "{start}" not in text and "\nop\n" not in text
+    assert "tran 5e-07 0.003 0.00299 1e-05\nwrite x_settle.raw\n.endc" in text
+
+
+@pytest.mark.parametrize("deck", [STARTED.replace("vsupply", "vrail"),
+                                  STARTED.replace("{start}\nop", "{start}\noption temp=85\nop"),
+                                  STARTED.replace("{start}\nop", "{start}\nop\nalterparam vdd=3\nreset\nop")])
+def test_no_settling_deck(deck):
+    assert ngspice_run.settling_deck(deck, "{start}", 3e-3, "x.raw") is None
+
+
+def test_nodesets_leave_inner_nodes_and_currents_out():
+    vectors = {"time": np.array([0.0, 1.0]), "v(vout)": np.array([0.0, 1.25]), "i(vsupply)": np.array([0.0, -1e-3]),
+               "v(n.x1.m1.nsg13_hv_pmos#si)": np.array([0.0, 2.0]), "v(x1.dt)": np.array([0.0, 0.5])}
+    assert ngspice_run.nodesets(vectors) == ".nodeset v(vout)=1.25\n.nodeset v(x1.dt)=0.5\n"
+    with pytest.raises(SimulationError):
+        ngspice_run.nodesets({"time": np.array([0.0]), "i(vsupply)": np.array([1.0])})
+
+
+def test_newton_deck():
+    text = ngspice_run.newton_deck(STARTED, "{start}", "/run/x_nodesets.spice", 1.2)
+    assert ".options sparse\n.include /run/x_nodesets.spice\n.control" in text
+    assert ngspice_run.NEWTON_START + "\nop\nif abs(v(vout) - 1.2) > 0.005\n" in text
+    assert text.index("Error: the operating point left") < text.index("write started.raw")
+
+
+def test_settled_start_falls_back(tmp_path):
+    def failing(text, raw_name):
+        raise SimulationError("stalled")
+    assert ngspice_run.settled_start(STARTED, "{start}", 3e-3, tmp_path, "x", failing, None) is None
+
+    def settled(text, raw_name):
+        return {"time": np.array([0.0, 1.0]), "v(vout)": np.array([0.0, 1.0])}
+
+    def newton_elsewhere(text):
+        return "Note: Transient op started\n", "figures"
+    assert ngspice_run.settled_start(STARTED, "{start}", 3e-3, tmp_path, "x", settled, newton_elsewhere) is None
+    assert ngspice_run.settled_start(STARTED, "{start}", 3e-3, tmp_path, "x", settled,
+                                     lambda text: ("done\n", "figures")) == "figures"
+    assert (tmp_path / "x_nodesets.spice").read_text() == ".nodeset v(vout)=1\n"
+
+
+def test_run_started_from_settled_transient(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".param vdd=3\n")
+    netlist.write_text("* no cells\n")
+    simulator = ngspice_run.Simulator(header, netlist, tmp_path)
+    body = ("vsupply supply 0 dc {vdd}\nr1 supply vout 2k\nr2 vout 0 1k\nc1 vout 0 1n\n"
+            ".control\n{start}\nop\nwrite started.raw v(vout)\n.endc")
+    log, vectors = simulator.run_started("started", "started divider", body, raw="started.raw", start_time=1e-4)
+    assert ngspice_run.NEWTON_START in (tmp_path / "started.sp").read_text()
+    assert "Transient op started" not in log
+    assert vectors["v(vout)"][0] == pytest.approx(1.0, rel=1e-6)
+    assert (tmp_path / "started_nodesets.spice").read_text().startswith(".nodeset v(supply)=3\n.nodeset v(vout)=1.0")

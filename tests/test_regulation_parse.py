@@ -238,6 +238,8 @@ def fake_runs(monkeypatch, outcomes):
         ngspice_run.check_log(log, what)
         return log
     monkeypatch.setattr(ngspice_run, "run_deck", run)
+    # These cases are about the start by optran alone
+    monkeypatch.setattr(ngspice_run, "settled_start", lambda *args: None)
     return calls
 
 
@@ -249,7 +251,7 @@ def test_failed_start_is_taken_again_at_the_next_step(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, [START_FAILED, START_FAILED, POINT])
     assert bench(tmp_path).operating_point(8, 27, 3.3, 0.0) == POINT
     steps = [line for call in calls for line in call.splitlines() if line.startswith("optran")]
-    assert steps == ["optran 0 0 0 1e-06 0.003 0", "optran 0 0 0 1.1e-06 0.003 0", "optran 0 0 0 9e-07 0.003 0"]
+    assert steps == ["optran 0 0 0 2e-07 0.003 0", "optran 0 0 0 1e-07 0.003 0", "optran 0 0 0 1.5e-07 0.003 0"]
 
 
 def test_other_failures_are_not_taken_again(monkeypatch, tmp_path):
@@ -260,12 +262,14 @@ def test_other_failures_are_not_taken_again(monkeypatch, tmp_path):
 
 
 def test_start_that_fails_at_every_step_fails(monkeypatch, tmp_path):
-    count = 2 * len(ngspice_run.START_STEPS) + 1
+    klu = len(ngspice_run.KLU_STEPS)
+    count = klu + len(ngspice_run.START_STEPS) + 1
     calls = fake_runs(monkeypatch, [START_FAILED] * count)
     with pytest.raises(SimulationError, match="Transient op failed"):
         bench(tmp_path).operating_point(8, -40, 3.6, 0.01)
-    assert len(calls) == len(ngspice_run.start_tries()) == count == 15
-    assert ".options" not in calls[0] and ".options sparse\n" in calls[7]
+    assert len(calls) == len(ngspice_run.start_tries()) == count == 12
+    assert ".options" not in calls[klu - 1] and ".options sparse\n" in calls[klu]
+    assert "optran 0 0 0 1e-06 0.003 0" in calls[klu]
     assert ".options sparse maxord=1" in calls[-1]
 
 
@@ -281,6 +285,7 @@ def test_sweep_takes_every_point(monkeypatch, tmp_path):
         temp, vio, load = point.split()[2:5]
         return f"point {temp} {vio} {load} {1.2 + float(temp) * 1e-4:.6f} 0.8\n"
     monkeypatch.setattr(ngspice_run, "run_deck", run)
+    monkeypatch.setattr(ngspice_run, "settled_start", lambda *args: None)
     # the worst point is at 85 C: 1.2085 V, 0.708% high
     assert bench(tmp_path).sweep(8) == pytest.approx(0.7083, abs=1e-3)
 

@@ -9,9 +9,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+import ngspice_run  # noqa: E402
 import started_deck  # noqa: E402
 from ngspice_run import SimulationError  # noqa: E402
+from fake_ngspice import fake_run_deck  # noqa: E402
 
 DECK = "Title\n.include cells/plavr.spice\n.control\noptran 0 0 0 1.1u 3m 0\nop\n.endc\n.end\n"
 
@@ -47,36 +50,20 @@ def test_psrr_standin_dead_core(tmp_path):
 
 # A stalled start is taken again at the next step, another failure is not
 def fake_runs(monkeypatch, outcomes):
-    steps = []
+    return fake_run_deck(monkeypatch, started_deck, outcomes)
 
-    def run_deck(deck_path, what):
-        text = deck_path.read_text()
-        steps.append(started_deck.START_LINE.search(text)[1])
-        log, failed = outcomes[len(steps) - 1]
-        deck_path.with_suffix(".log").write_text(log)
-        if failed:
-            raise SimulationError(f"{what} failed")
-        return log
 
-    monkeypatch.setattr(started_deck, "run_deck", run_deck)
-    return steps
+def start_steps_of(decks):
+    return [started_deck.START_LINE.search(deck)[1] for deck in decks]
 
 
 def test_retry_after_stall(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
-    steps = fake_runs(monkeypatch, [("Error: Transient op failed, timestep too small\n", True),
+    decks = fake_runs(monkeypatch, [("Error: Transient op failed, timestep too small\n", True),
                                     ("pm_deg = 5.7e+01\n", False)])
     values = started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
     assert values == {"pm_deg": 57.0}
-    assert steps == ["1.1e-06", "1e-06"]
-
-
-def test_no_retry_after_other_error(tmp_path, monkeypatch):
-    (tmp_path / "bench.sp").write_text(DECK)
-    steps = fake_runs(monkeypatch, [("Error: bandgap core not running\n", True), ("pm_deg = 57\n", False)])
-    with pytest.raises(SimulationError):
-        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
-    assert len(steps) == 1
+    assert start_steps_of(decks) == ["2e-07", "1e-07"]
 
 
 def test_stall_at_every_step(tmp_path, monkeypatch):
@@ -89,10 +76,11 @@ def test_stall_at_every_step(tmp_path, monkeypatch):
 
 def test_stall_at_every_step_on_klu_then_default_solver(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
-    count = len(started_deck.start_steps(1.1e-6))
-    steps = fake_runs(monkeypatch, [("Transient op failed\n", True)] * count + [("pm_deg = 57\n", False)])
+    count = len(ngspice_run.KLU_STEPS)
+    decks = fake_runs(monkeypatch, [("Transient op failed\n", True)] * count + [("pm_deg = 57\n", False)])
     assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"pm_deg": 57.0}
-    assert steps[0] == steps[-1] == "1.1e-06" and len(steps) == count + 1
+    steps = start_steps_of(decks)
+    assert steps[0] == "2e-07" and steps[-1] == "1.1e-06" and len(steps) == count + 1
     assert ".options sparse\n" in (tmp_path / "bench.sp").read_text()
     assert (tmp_path / f"bench.stalled{count}.log").is_file()
 
@@ -100,9 +88,9 @@ def test_stall_at_every_step_on_klu_then_default_solver(tmp_path, monkeypatch):
 def test_last_start_on_first_order(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(DECK)
     count = len(started_deck.start_tries(started_deck.start_steps(1.1e-6)))
-    steps = fake_runs(monkeypatch, [("Transient op failed\n", True)] * (count - 1) + [("pm_deg = 57\n", False)])
+    decks = fake_runs(monkeypatch, [("Transient op failed\n", True)] * (count - 1) + [("pm_deg = 57\n", False)])
     assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"pm_deg": 57.0}
-    assert steps[-1] == "1.1e-06"
+    assert start_steps_of(decks)[-1] == "1.1e-06"
     assert ".options sparse maxord=1" in (tmp_path / "bench.sp").read_text()
 
 
@@ -199,18 +187,7 @@ def test_transient_deck_without_its_lines(deck):
 
 
 def fake_transients(monkeypatch, outcomes):
-    decks = []
-
-    def run_deck(deck_path, what):
-        decks.append(deck_path.read_text())
-        log, failed = outcomes[len(decks) - 1]
-        deck_path.with_suffix(".log").write_text(log)
-        if failed:
-            raise SimulationError(f"{what} failed")
-        return log
-
-    monkeypatch.setattr(started_deck, "run_deck", run_deck)
-    return decks
+    return fake_run_deck(monkeypatch, started_deck, outcomes)
 
 
 def test_stalled_transient_taken_again(tmp_path, monkeypatch):
@@ -236,9 +213,12 @@ def test_transient_taken_on_the_default_solver_last(tmp_path, monkeypatch):
     assert ".options maxord=1" in decks[1] and ".options sparse" in decks[2]
 
 
-def test_other_transient_failure_not_taken_again(tmp_path, monkeypatch):
-    (tmp_path / "bench.sp").write_text(TRAN_DECK)
-    decks = fake_transients(monkeypatch, [("Error: unknown subcircuit\n", True), ("settle_us = 75\n", False)])
+# A failure other than a stall is never taken again, on a start or a transient
+@pytest.mark.parametrize("deck, error, answer", [(DECK, "Error: bandgap core not running\n", "pm_deg = 57\n"),
+                                                 (TRAN_DECK, "Error: unknown subcircuit\n", "settle_us = 75\n")])
+def test_other_failure_not_taken_again(tmp_path, monkeypatch, deck, error, answer):
+    (tmp_path / "bench.sp").write_text(deck)
+    decks = fake_runs(monkeypatch, [(error, True), (answer, False)])
     with pytest.raises(SimulationError):
         started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
     assert len(decks) == 1
