@@ -574,11 +574,58 @@ Solver stalls at the en edges
    then with smaller largest steps.
 
 Floor rail and vhi clamp for the cold, high-rail crossing
-   To meet F2 of the design review the floor rail was cut to three diodes
-   and the enabled vhi clamp given 4u/2u diodes. With both, a start-up at
-   tt and no load did not reach 70 us within 300 s of CPU time, where the
-   circuit without them took 68 s for 150 us. Each change alone, and the
-   weak pull-up on the start-up's released node, each brought the run back,
-   but the combination was not found in the time at hand, so both were
-   taken back and F2 stays open.
+   At ss, -40 C and 3.6 V the four-diode floor rail sank to 0.31 V, so the
+   enh drive cascode xmkh saw 3.3 V gate-source, and the enabled vhi clamp
+   reached 2.94 V (finding F2 of the design review). The floor is now three
+   diodes and the enabled vhi clamp has 4u/2u diodes. The first try of this
+   change made a start-up at tt and no load take more than ten times as
+   long, on the solver described below; on KLU it takes 40 s for the four
+   start-up runs at ff_hot, every row of the start-up bench met. The
+   hv_gate_stress_cold row runs the stress bench slow and cold at 3.6 V.
 
+Lag clamp switch overstressed at every rail ramp
+   Ten microseconds into a rail ramp to 3.6 V at ff_hot, and again at the
+   wake-up, the preset held the start-up node released at ground while c2
+   followed vio, so the lag clamp switch xmcs saw 3.59 V gate-source
+   (finding F5). Three 2u/1u diodes from c2 to released brought it only to
+   3.29 V, because lag, still near vio, drives c2 up through xmcs itself.
+   released now has a floor three 4u/1u diodes below vio, against a
+   pull-down xmnq weakened from 1u/1u to 1u/10u, so no terminal of xmcs is
+   far above its gate. The stress bench, which now scans from the start of
+   the rail ramp, gave 2.70 V at ff_hot for both loads, the worst device
+   now being an inverter of the power-good block on vhi (``signoff sim
+   signoff/plavr.toml stress --corner ff_hot``), and the start-up bench met
+   every row at ff_hot.
+
+Simulation
+----------
+
+The figures in this section are from the run folders of a clean-clone
+``signoff run`` and from ``signoff sim signoff/plavr.toml`` runs at tt, with
+the extracted core.
+
+Two thirds of every run in the default solver's factoring
+   After the power-down blocks went in, the clean-clone CI run did not end
+   within its two hours: the loop, regulation, wake-up and enable benches
+   took from 10 to over 30 minutes a run. The ngspice statistics of a
+   function run at tt gave 113 s of 162 s in matrix factoring with the
+   default Sparse 1.3 solver and 4 s with KLU, with the same figures to
+   six digits. Both configurations now solve with KLU. KLU breaks
+   ``.noise``, so the noise decks ask for the default solver.
+
+Transient starts on KLU crawl at steps near 1 us
+   On KLU a start by ``optran`` at 0.9 to 1.3 us steps either stopped
+   within a second on a singular matrix or crawled for twenty minutes,
+   where the default solver failed in about a minute. A start is therefore
+   first taken from a settling transient: the deck as a transient from
+   zero with its rail ramped over 10 us, on KLU, then Newton on the default
+   solver from every node of its last point, checked against the
+   transient's output within 5 mV. This took a loop run at tt from about
+   20 minutes to 24 s (12 runs in 4 min 44 s of CPU), and Newton lands on
+   the DC point, not where the lag network has got to after 3 ms. In the
+   loop runs at ff_hot and ss_cold Newton from the same point did not
+   converge, and at ff_hot neither with up to 2000 iterations, gmin
+   stepping nor a shunt of 1 TOhm on every node, so there a start falls
+   back on ``optran``, on KLU at 0.1 to
+   0.25 us steps, which passed where the longer steps failed, then on the
+   default solver at the longer steps.

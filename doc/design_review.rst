@@ -244,8 +244,9 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        and vhi, the pull-ups on ea and pgate between vio and enh, which
        stops about a threshold above a floor rail three PMOS diodes below
        vio, and pgood is open-drain.
-     - Row hv_gate_stress at ff_hot over regulation, 5 ms of power-down
-       and a wake-up. F2 is open at ss, -40 C and 3.6 V.
+     - Row hv_gate_stress at ff_hot over a start-up, regulation, 5 ms of
+       power-down and a wake-up, and row hv_gate_stress_cold on the same
+       bench at ss, -40 C and 3.6 V (F2).
    * - P4
      - A fast-charge switch closed while the preset is closed makes the
        crude reference drive the core's output resistor and collapse.
@@ -282,11 +283,11 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        CI corner (ss_cold is at 2.7 V), and diode-stack rails are worst
        slow and cold.
      - Serious
-     - Open. A three-diode floor with wider vhi clamp diodes made the whole
-       regulator's transients at tt and no load run more than ten times
-       slower, so it was taken back (design notes). Listed in
-       ``signoff/pending``.
-     - Reviewer's block deck. No CI row yet.
+     - The floor rail is three diodes and the enabled vhi clamp has 4u/2u
+       diodes. A first try of this made the regulator's transients ten
+       times slower on the default solver and was taken back; on KLU it
+       runs at the speed of the rest (design notes).
+     - Row hv_gate_stress_cold, the stress bench at ss, -40 C and 3.6 V.
    * - F3
      - With the fall at 0.922 of vref, one of 16 mismatch samples fell at
        0.9186, below the 0.92 of the plan.
@@ -302,11 +303,13 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        xmcs sees 3.59 V gate-source. It predates the power-down mode. The
        shorted-output scan starts at 400 us and never saw it.
      - Serious
-     - Open, listed in ``signoff/pending``. The stress row scans from
-       300 us, over regulation, power-down and wake-up, as the plan's
-       table defines it.
-     - ``signoff sim signoff/plavr.toml stress --corner ff_hot``. No row
-       covers the ramp yet.
+     - released has a floor three diodes below vio, against a weaker
+       pull-down, so no terminal of xmcs sits more than about 2.1 V above
+       its gate at ff_hot. A clamp from c2 alone left 3.29 V, since lag
+       drives c2 through xmcs (design notes).
+     - Rows hv_gate_stress and hv_gate_stress_cold: the stress bench now
+       scans from the start of the rail ramp, through the start-up,
+       regulation, power-down and wake-up.
    * - F4
      - Not shown to fail: after an en pulse long enough for vout to sag
        to about 0.9 V while the core still runs, the start-up stays

@@ -25,10 +25,18 @@ SETTLE_BOUND = 0.5e-3
 OUTPUT_STEP = 0.5e-6
 SAVE_FROM = STOP_TIME - SETTLE_WINDOW - 10e-6
 
-# Sweep after the trim
+# Sweep after the trim. At each temperature one transient from zero steps
+# the supply and the load through the six points and holds each long
+# enough to settle; the first point also holds the start-up and the lag
+# network's tail.
 SWEEP_TEMPS = (-40, 27, 85)
 SWEEP_VIOS = (2.7, 3.3, 3.6)
 SWEEP_LOADS = (0.0, 10e-3)
+SEGMENTS = ((2.7, 0.0), (2.7, 10e-3), (3.3, 10e-3), (3.3, 0.0), (3.6, 0.0), (3.6, 10e-3))
+FIRST_SEGMENT = 2e-3
+SEGMENT_TIME = 1e-3
+VIO_EDGE = 50e-6
+LOAD_EDGE = 10e-6
 
 # The bandgap current is judged by this probe and threshold alone
 BANDGAP_PROBE = "v(xdut.xloops.vref)"
@@ -61,29 +69,6 @@ def parse_number(text, what):
     return value
 
 
-def parse_points(text):
-    """Operating points echoed as 'point TEMP VIO LOAD VOUT BANDGAP'."""
-    points = {}
-    for line in text.splitlines():
-        if not line.startswith("point "):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise RegulationError(f"operating point line is garbled: {line!r}")
-        temp, vio, load, vout, bandgap = (parse_number(each, "operating point") for each in fields[1:])
-        key = (temp, vio, load)
-        if key in points:
-            raise RegulationError(f"operating point {key} appears twice")
-        points[key] = (vout, bandgap)
-
-    expected = {(float(temp), vio, load) for temp in SWEEP_TEMPS for vio in SWEEP_VIOS for load in SWEEP_LOADS}
-    if set(points) != expected:
-        missing = sorted(expected - set(points))
-        extra = sorted(set(points) - expected)
-        raise RegulationError(f"operating points missing {missing} or unexpected {extra}")
-    return points
-
-
 def check_bandgap(points):
     for key, (vout, bandgap) in sorted(points.items()):
         if not bandgap > BANDGAP_MIN:
@@ -103,7 +88,7 @@ def error_pct(vouts):
 
 # Decks
 
-def bench_lines(code, supply_line, vio=TRIM_VIO, load=TRIM_LOAD):
+def bench_lines(code, supply_line, vio=TRIM_VIO, load=TRIM_LOAD, load_line="vloadset loadset 0 dc {iload}"):
     bits = [(code >> bit) & 1 for bit in range(4)]
     lines = [
         f".param vdd={vio:g} iload={load:g}",
@@ -115,7 +100,7 @@ def bench_lines(code, supply_line, vio=TRIM_VIO, load=TRIM_LOAD):
         "* output capacitor and load, which folds back below 0.5 V",
         "cout vout esr 1u",
         "resr esr 0 0.1",
-        "vloadset loadset 0 dc {iload}",
+        load_line,
         "bload vout 0 i = v(loadset) * min(max(v(vout), 0), 0.5) / 0.5",
         "",
         "* trim pins at code-bit x vout, through 10 kOhm",
@@ -150,27 +135,63 @@ def transient_body(code, raw_name):
     return "\n".join(lines)
 
 
-def operating_body(code, temp, vio, load):
-    """An operating point from its own start-up transient; '{start}' stands for the optran line."""
+def segment_ends():
+    """End time of each segment of the sweep transient."""
+    return [FIRST_SEGMENT + index * SEGMENT_TIME for index in range(len(SEGMENTS))]
 
-    # The .temp line follows the header's, so it takes over
+
+def staircase(values, edge, start=0.0):
+    """PWL points from start at t = 0 to the first value at the end of the rail ramp, then each
+    segment's value, moving to the next over edge."""
+    points = [(0.0, start), (RAMP_TIME, values[0])]
+    for end, (before, after) in zip(segment_ends(), zip(values, values[1:])):
+        if after != before:
+            points += [(end, before), (end + edge, after)]
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def sweep_body(code, temp, raw_name):
+    """One transient at temp that visits every point of SEGMENTS in turn."""
+    vios = [vio for vio, load in SEGMENTS]
+    loads = [load for vio, load in SEGMENTS]
+    # The supply ramps from zero, the load starts at its first value
+    load_points = staircase(loads, LOAD_EDGE, start=loads[0])
     lines = [f".temp {temp:g}"]
-    lines += bench_lines(code, "vsupply supply 0 dc {vdd}", vio, load)
+    lines += bench_lines(code, f"vsupply supply 0 pwl({staircase(vios, VIO_EDGE)})",
+                         vios[0], loads[0], f"vloadset loadset 0 pwl({load_points})")
     lines += [
+        ".options interp",
         ".control",
         "set num_threads=1",
-        "",
-        "* Take the operating point from a start-up transient from zero at this",
-        "* temperature. A DC temperature sweep from such a start stalls the npn13G2",
-        "* self-heating limiter, so every point is a run of its own.",
-        "{start}",
-        "op",
-        "let output = v(vout)",
-        f"let bandgap = {BANDGAP_PROBE}",
-        f"echo point {temp:g} {vio:g} {load:g} $&output $&bandgap",
+        f"save v(vout) {BANDGAP_PROBE}",
+        f"tran {OUTPUT_STEP:g} {segment_ends()[-1]:g}",
+        "set filetype=ascii",
+        f"write {raw_name} v(vout) {BANDGAP_PROBE}",
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def segment_points(vectors, temp):
+    """(temp, vio, load): (vout, bandgap) from the last SETTLE_WINDOW of each segment, each settled."""
+    times = [float(each) for each in vector(vectors, "time")]
+    vouts = [float(each) for each in vector(vectors, "v(vout)")]
+    bandgaps = [float(each) for each in vector(vectors, BANDGAP_PROBE)]
+    points = {}
+    for end, (vio, load) in zip(segment_ends(), SEGMENTS):
+        what = f"{temp:g} C, {vio:g} V, {load * 1e3:g} mA"
+        count = sum(1 for time in times if time <= end + OUTPUT_STEP / 10)
+        if count < 2 or times[count - 1] < end - OUTPUT_STEP:
+            raise RegulationError(f"{what}: the transient does not reach {end * 1e3:g} ms")
+        drift = window_drift(times[:count], vouts[:count], SETTLE_WINDOW)
+        if drift >= SETTLE_BOUND:
+            raise RegulationError(f"{what} has not settled: {drift * 1e3:.3f} mV drift in the last "
+                                  f"{SETTLE_WINDOW * 1e6:g} us")
+        window_vouts = [vout for time, vout in zip(times[:count], vouts[:count])
+                        if time >= times[count - 1] - SETTLE_WINDOW]
+        points[(float(temp), vio, load)] = (parse_number(sum(window_vouts) / len(window_vouts), "output voltage"),
+                                            parse_number(bandgaps[count - 1], "bandgap probe"))
+    return points
 
 
 # Procedure
@@ -204,20 +225,21 @@ class TrimBench:
         return vouts[-1]
 
     def sweep(self, code):
-        print(f"regulation: operating points at code {code}", flush=True)
-        text = "".join(self.operating_point(code, temp, vio, load)
-                       for temp in SWEEP_TEMPS for vio in SWEEP_VIOS for load in SWEEP_LOADS)
-        points = parse_points(text)
+        print(f"regulation: sweep at code {code}", flush=True)
+        points = {}
+        for temp in SWEEP_TEMPS:
+            name = f"sweep_code{code:02d}_{temp:+d}C"
+            _, vectors = self.simulator.run_transient(name, f"Regulation sweep at code {code}, {temp} C",
+                                                      sweep_body(code, temp, f"{name}.raw"), raw=f"{name}.raw")
+            (self.folder / f"{name}.raw").unlink()
+            points.update(segment_points(vectors, temp))
+        expected = {(float(temp), vio, load) for temp in SWEEP_TEMPS for vio in SWEEP_VIOS for load in SWEEP_LOADS}
+        if set(points) != expected:
+            raise RegulationError(f"the sweep missed {sorted(expected - set(points))}")
         check_bandgap(points)
         for (temp, vio, load), (vout, bandgap) in sorted(points.items()):
             print(f"regulation: code {code:2d} {temp:4g} C {vio:.1f} V {load * 1e3:4g} mA  vout {vout:.5f} V")
         return error_pct(vout for vout, bandgap in points.values())
-
-    def operating_point(self, code, temp, vio, load):
-        name = f"operating_code{code:02d}_{temp:+d}C_{vio:g}V_{load * 1e3:g}mA"
-        what = f"operating point at code {code}, {temp} C, {vio:g} V, {load * 1e3:g} mA"
-        log, _ = self.simulator.run_started(name, what, operating_body(code, temp, vio, load))
-        return log
 
 
 def main():

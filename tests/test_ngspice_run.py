@@ -209,3 +209,28 @@ def test_run_started_from_settled_transient(tmp_path):
     assert "Transient op started" not in log
     assert vectors["v(vout)"][0] == pytest.approx(1.0, rel=1e-6)
     assert (tmp_path / "started_nodesets.spice").read_text().startswith(".nodeset v(supply)=3\n.nodeset v(vout)=1.0")
+
+
+# A start by optran goes through the KLU steps, then the default solver, then first order
+START_FAILED = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+
+
+def test_run_started_order_of_tries(tmp_path, monkeypatch):
+    count = len(ngspice_run.start_tries())
+    decks = fake_deck_runs(monkeypatch, [(START_FAILED, True)] * (count - 1) + [("point 1\n", False)])
+    simulator = ngspice_run.Simulator(tmp_path / "h", tmp_path / "n", tmp_path)
+    log, _ = simulator.run_started("x", "X", "r1 a 0 1k\n.control\n{start}\nop\n.endc")
+    assert log == "point 1\n"
+    steps = [line for deck in decks for line in deck.splitlines() if line.startswith("optran")]
+    klu = len(ngspice_run.KLU_STEPS)
+    assert steps[:2] == ["optran 0 0 0 2e-07 0.003 0", "optran 0 0 0 1e-07 0.003 0"]
+    assert ".options" not in decks[klu - 1] and ".options sparse\n" in decks[klu]
+    assert steps[klu] == "optran 0 0 0 1e-06 0.003 0" and ".options sparse maxord=1" in decks[-1]
+
+
+def test_run_started_other_failure_not_taken_again(tmp_path, monkeypatch):
+    decks = fake_deck_runs(monkeypatch, [("Error: no such command\n", True), ("point 1\n", False)])
+    simulator = ngspice_run.Simulator(tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(SimulationError):
+        simulator.run_started("x", "X", "r1 a 0 1k\n.control\n{start}\nop\n.endc")
+    assert len(decks) == 1

@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,15 +50,6 @@ Values:
 """
 
 
-def point_lines(vout_of=lambda temp, vio, load: 1.2, bandgap=0.8):
-    lines = []
-    for temp in regulation.SWEEP_TEMPS:
-        for vio in regulation.SWEEP_VIOS:
-            for load in regulation.SWEEP_LOADS:
-                lines.append(f"point {temp} {vio} {load:g} {vout_of(temp, vio, load)} {bandgap}")
-    return lines
-
-
 # Raw file
 
 def read(tmp_path, text):
@@ -100,41 +92,60 @@ def test_missing_raw_file_fails(tmp_path):
         ngspice_run.read_raw(tmp_path / "none.raw")
 
 
-# Operating points
+# Sweep transient
 
-def test_points_known_values():
-    def vout_of(temp, vio, load):
-        return 1.2 + 0.001 * temp / 85 + 0.0001 * vio - load
-    points = regulation.parse_points("\n".join(["Circuit: x"] + point_lines(vout_of) + ["Note: done"]))
-    assert len(points) == 18
-    assert points[(85.0, 3.6, 0.01)][0] == pytest.approx(1.2 + 0.001 + 0.00036 - 0.01)
-    assert points[(-40.0, 2.7, 0.0)][1] == 0.8
-
-
-def test_missing_point_fails():
-    lines = point_lines()
-    with pytest.raises(RegulationError, match="missing"):
-        regulation.parse_points("\n".join(lines[:-1]))
-
-
-def test_duplicate_point_fails():
-    lines = point_lines()
-    with pytest.raises(RegulationError, match="twice"):
-        regulation.parse_points("\n".join(lines + lines[:1]))
+def staircase_vectors(vout_of=lambda vio, load: 1.2 + 0.001 * vio - load, bandgap=0.8, stop=None, ramp=None):
+    """A sweep transient on a 0.5 us grid whose output sits at vout_of in each segment."""
+    stop = stop if stop is not None else regulation.segment_ends()[-1]
+    times = np.arange(0, stop + 1e-12, regulation.OUTPUT_STEP)
+    vouts = np.zeros_like(times)
+    start = 0.0
+    for end, (vio, load) in zip(regulation.segment_ends(), regulation.SEGMENTS):
+        vouts[(times > start) & (times <= end + 1e-12)] = vout_of(vio, load)
+        start = end
+    if ramp is not None:
+        segment, slope = ramp
+        end = regulation.segment_ends()[segment]
+        window = (times > end - 2 * regulation.SETTLE_WINDOW) & (times <= end + 1e-12)
+        vouts[window] += slope * (times[window] - end)
+    return {"time": times, "v(vout)": vouts, regulation.BANDGAP_PROBE.lower(): np.full_like(times, bandgap)}
 
 
-@pytest.mark.parametrize("bad", ["point 27 3.3 0.01 nan 0.6", "point 27 3.3 0.01 1.2", "point 27 3.3 0.01 abc 0.6",
-                                 "point 27 3.3 0.01 1.2 0.6 7"])
-def test_garbled_point_fails(bad):
-    lines = [line for line in point_lines() if not line.startswith("point 27 3.3 0.01 ")] + [bad]
-    with pytest.raises(RegulationError):
-        regulation.parse_points("\n".join(lines))
+def test_segment_points_known_values():
+    points = regulation.segment_points(staircase_vectors(), -40)
+    assert len(points) == 6
+    assert points[(-40.0, 2.7, 0.0)] == (pytest.approx(1.2027), pytest.approx(0.8))
+    assert points[(-40.0, 3.6, 0.01)][0] == pytest.approx(1.2036 - 0.01)
+    assert points[(-40.0, 3.3, 0.01)][0] == pytest.approx(1.2033 - 0.01)
+
+
+@pytest.mark.parametrize("slope, fails", [(5.0, False), (20.0, True), (-20.0, True)])
+def test_unsettled_segment_fails(slope, fails):
+    # 5 V/s drifts 0.25 mV over the 50 us window, 20 V/s drifts 1 mV
+    vectors = staircase_vectors(ramp=(3, slope))
+    if fails:
+        with pytest.raises(RegulationError, match="settled"):
+            regulation.segment_points(vectors, 27)
+    else:
+        regulation.segment_points(vectors, 27)
+
+
+def test_short_sweep_fails():
+    with pytest.raises(RegulationError, match="does not reach"):
+        regulation.segment_points(staircase_vectors(stop=regulation.segment_ends()[-1] - 0.2e-3), 85)
+
+
+def test_sweep_without_probe_fails():
+    vectors = staircase_vectors()
+    del vectors[regulation.BANDGAP_PROBE.lower()]
+    with pytest.raises(SimulationError):
+        regulation.segment_points(vectors, 27)
 
 
 def test_bandgap_absent_fails():
-    points = regulation.parse_points("\n".join(point_lines()))
+    points = regulation.segment_points(staircase_vectors(), 27)
     regulation.check_bandgap(points)
-    points[(85.0, 2.7, 0.0)] = (0.05, 0.02)
+    points = regulation.segment_points(staircase_vectors(bandgap=0.02), 27)
     with pytest.raises(RegulationError, match="bandgap"):
         regulation.check_bandgap(points)
 
@@ -206,88 +217,38 @@ def test_transient_deck_starts_from_zero():
         "etrim0 drive0 0 vout 0 1", "etrim1 drive1 0 vout 0 1", "etrim2 drive2 0 vout 0 1", "etrim3 drive3 0 vout 0 0"]
 
 
-@pytest.mark.parametrize("temp, vio, load", [(-40, 2.7, 0.0), (85, 3.6, 0.01)])
-def test_operating_deck_starts_from_own_transient(temp, vio, load):
-    deck = simulator().deck("operating point", regulation.operating_body(8, temp, vio, load))
+def test_sweep_deck_visits_every_point():
+    deck = simulator().deck("sweep", regulation.sweep_body(7, -40, "sweep.raw"))
     lines = deck.splitlines()
-    # the deck's temperature follows the header's
-    assert lines[1] == ".include /h.spice" and lines.index(f".temp {temp}") > 1
-    assert lines.count(f".temp {temp}") == 1 and "dc temp" not in deck
-    assert f".param vdd={vio} iload={load:g}" in lines
-    assert lines.count("{start}") == lines.count("op") == 1
-    assert lines.index("{start}") < lines.index("op")
-    assert f"echo point {temp} {vio} {load:g} $&output $&bandgap" in lines
-    assert "nodeset" not in deck and "alterparam" not in deck and "reset" not in deck
-    assert "etrim3 drive3 0 vout 0 1" in deck
-    assert "seed" not in deck
+    assert lines[1] == ".include /h.spice" and lines.index(".temp -40") > 1 and lines.count(".temp -40") == 1
+    # from zero to 2.7 V, to 3.3 V at 3 ms and to 3.6 V at 5 ms
+    assert "vsupply supply 0 pwl(0 0 1e-05 2.7 0.003 2.7 0.00305 3.3 0.005 3.3 0.00505 3.6)" in lines
+    assert ("vloadset loadset 0 pwl(0 0 1e-05 0 0.002 0 0.00201 0.01 0.004 0.01 0.00401 0 "
+            "0.006 0 0.00601 0.01)") in lines
+    assert "tran 5e-07 0.007" in lines and "write sweep.raw v(vout) v(xdut.xloops.vref)" in lines
+    assert "etrim3 drive3 0 vout 0 0" in lines
+    assert "nodeset" not in deck and "optran" not in deck and "seed" not in deck
+    assert set(regulation.SEGMENTS) == {(vio, load) for vio in regulation.SWEEP_VIOS for load in regulation.SWEEP_LOADS}
 
 
-# Retaking a failed start
-START_FAILED = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
-POINT = "point 27 3.3 0 1.2 0.8\n"
-
-
-def fake_runs(monkeypatch, outcomes):
-    """Answer each run with the next log; a log that holds an error fails the run as ngspice would."""
-    calls = []
-
-    def run(deck_path, what, timeout=None):
-        calls.append(deck_path.read_text())
-        log = outcomes[len(calls) - 1]
-        deck_path.with_suffix(".log").write_text(log)
-        ngspice_run.check_log(log, what)
-        return log
-    monkeypatch.setattr(ngspice_run, "run_deck", run)
-    # These cases are about the start by optran alone
-    monkeypatch.setattr(ngspice_run, "settled_start", lambda *args: None)
-    return calls
-
-
+# The sweep through the simulator
 def bench(tmp_path):
     return regulation.TrimBench(simulator(tmp_path))
 
 
-def test_failed_start_is_taken_again_at_the_next_step(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, [START_FAILED, START_FAILED, POINT])
-    assert bench(tmp_path).operating_point(8, 27, 3.3, 0.0) == POINT
-    steps = [line for call in calls for line in call.splitlines() if line.startswith("optran")]
-    assert steps == ["optran 0 0 0 2e-07 0.003 0", "optran 0 0 0 1e-07 0.003 0", "optran 0 0 0 1.5e-07 0.003 0"]
-
-
-def test_other_failures_are_not_taken_again(monkeypatch, tmp_path):
-    calls = fake_runs(monkeypatch, ["Error: no such command\n", POINT])
-    with pytest.raises(SimulationError, match="no such command"):
-        bench(tmp_path).operating_point(8, 27, 3.3, 0.0)
-    assert len(calls) == 1
-
-
-def test_start_that_fails_at_every_step_fails(monkeypatch, tmp_path):
-    klu = len(ngspice_run.KLU_STEPS)
-    count = klu + len(ngspice_run.START_STEPS) + 1
-    calls = fake_runs(monkeypatch, [START_FAILED] * count)
-    with pytest.raises(SimulationError, match="Transient op failed"):
-        bench(tmp_path).operating_point(8, -40, 3.6, 0.01)
-    assert len(calls) == len(ngspice_run.start_tries()) == count == 12
-    assert ".options" not in calls[klu - 1] and ".options sparse\n" in calls[klu]
-    assert "optran 0 0 0 1e-06 0.003 0" in calls[klu]
-    assert ".options sparse maxord=1" in calls[-1]
-
-
-def test_start_from_newton_is_not_accepted(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, ["Note: Starting dynamic gmin stepping\n" + POINT])
-    with pytest.raises(SimulationError):
-        bench(tmp_path).operating_point(8, 27, 3.3, 0.0)
-
-
 def test_sweep_takes_every_point(monkeypatch, tmp_path):
-    def run(deck_path, what, timeout=None):
-        point = next(line for line in deck_path.read_text().splitlines() if line.startswith("echo point"))
-        temp, vio, load = point.split()[2:5]
-        return f"point {temp} {vio} {load} {1.2 + float(temp) * 1e-4:.6f} 0.8\n"
-    monkeypatch.setattr(ngspice_run, "run_deck", run)
-    monkeypatch.setattr(ngspice_run, "settled_start", lambda *args: None)
+    runs = []
+
+    def run_transient(self, name, title, body, raw=None):
+        temp = float(body.splitlines()[0].split()[1])
+        runs.append(temp)
+        (tmp_path / raw).write_text("")
+        return "", staircase_vectors(lambda vio, load: 1.2 + temp * 1e-4)
+    monkeypatch.setattr(Simulator, "run_transient", run_transient)
     # the worst point is at 85 C: 1.2085 V, 0.708% high
     assert bench(tmp_path).sweep(8) == pytest.approx(0.7083, abs=1e-3)
+    assert runs == [-40.0, 27.0, 85.0]
+    assert not list(tmp_path.glob("*.raw"))
 
 
 # Trim transients through the simulator
