@@ -277,7 +277,8 @@ from the CI run of the final circuit.
 
 The wake-up curves come from ``signoff sim signoff/plavr.toml wakeup
 --corner tt`` at 10 mA, with the extracted core, drawn by the wake-up plot
-of ``make plots``.
+of ``make plots``, before the start-up's released node got its floor and
+the floor rail its third diode.
 
 Electrical characteristics
 --------------------------
@@ -617,7 +618,8 @@ Curves
 You redraw the curves with ``make plots`` from the output files of the runs
 of ``make`` and ``make curves``, or from the folder of a whole ``signoff
 run`` (``RUNS=build/signoff/plavr``). The pictures here come from the run
-named in each caption.
+named in each caption. All but the wake-up curves were drawn from runs of
+the circuit before the power-down mode, and have not been redrawn since.
 
 .. figure:: psrr.png
 

@@ -28,11 +28,13 @@ SAVE_FROM = STOP_TIME - SETTLE_WINDOW - 10e-6
 # Sweep after the trim. At each temperature one transient from zero steps
 # the supply and the load through the six points and holds each long
 # enough to settle; the first point also holds the start-up and the lag
-# network's tail.
+# network's tail. The regulator cannot sink current, so the order never
+# releases the load or raises the supply at no load, after which only the
+# output's own few microamps would bring it back down.
 SWEEP_TEMPS = (-40, 27, 85)
 SWEEP_VIOS = (2.7, 3.3, 3.6)
 SWEEP_LOADS = (0.0, 10e-3)
-SEGMENTS = ((2.7, 0.0), (2.7, 10e-3), (3.3, 10e-3), (3.3, 0.0), (3.6, 0.0), (3.6, 10e-3))
+SEGMENTS = ((3.6, 0.0), (3.3, 0.0), (2.7, 0.0), (2.7, 10e-3), (3.3, 10e-3), (3.6, 10e-3))
 FIRST_SEGMENT = 2e-3
 SEGMENT_TIME = 1e-3
 VIO_EDGE = 50e-6

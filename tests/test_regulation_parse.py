@@ -221,10 +221,11 @@ def test_sweep_deck_visits_every_point():
     deck = simulator().deck("sweep", regulation.sweep_body(7, -40, "sweep.raw"))
     lines = deck.splitlines()
     assert lines[1] == ".include /h.spice" and lines.index(".temp -40") > 1 and lines.count(".temp -40") == 1
-    # from zero to 2.7 V, to 3.3 V at 3 ms and to 3.6 V at 5 ms
-    assert "vsupply supply 0 pwl(0 0 1e-05 2.7 0.003 2.7 0.00305 3.3 0.005 3.3 0.00505 3.6)" in lines
-    assert ("vloadset loadset 0 pwl(0 0 1e-05 0 0.002 0 0.00201 0.01 0.004 0.01 0.00401 0 "
-            "0.006 0 0.00601 0.01)") in lines
+    # from zero to 3.6 V, down to 3.3 V at 2 ms and 2.7 V at 3 ms, up again at 5 and 6 ms
+    assert ("vsupply supply 0 pwl(0 0 1e-05 3.6 0.002 3.6 0.00205 3.3 0.003 3.3 0.00305 2.7 "
+            "0.005 2.7 0.00505 3.3 0.006 3.3 0.00605 3.6)") in lines
+    # no load until 4 ms, then 10 mA, never released
+    assert "vloadset loadset 0 pwl(0 0 1e-05 0 0.004 0 0.00401 0.01)" in lines
     assert "tran 5e-07 0.007" in lines and "write sweep.raw v(vout) v(xdut.xloops.vref)" in lines
     assert "etrim3 drive3 0 vout 0 0" in lines
     assert "nodeset" not in deck and "optran" not in deck and "seed" not in deck
