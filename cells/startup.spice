@@ -66,17 +66,18 @@ xmlc2 c2 pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * released, near vio once preset falls
 xmpq released pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnq released preset vss vss sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, about 1 to 2 uA against the diode floor, still far above xmpq
+xmnq released preset vss vss sg13_hv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, at most about 2 uA through the clamp, still far above xmpq
 xmqoff released enh vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds xmcs off in power-down, where xmpq stops and xmnq leaks released to ground; weak, so it never fights xmnq
 
-* Floor of released. While preset holds released low, c2 and lag can both
-* sit near vio, which put 3.6 V across xmcs at ff_hot. Three diodes from
-* vio stop released about 2.1 V (ff_hot) to 2.6 V (slow, cold) below vio,
-* against the weak pull-down xmnq, so no terminal of xmcs is more than that
-* above its gate, and xmcs is still on against c2 at its clamp level.
-xmgc3 vio gc2 gc2 vio sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; body on source, no body effect
-xmgc2 gc2 gc1 gc1 gc2 sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmgc1 gc1 released released gc1 sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Gate-source clamp of xmcs. While preset holds released low, c2 and lag can
+* both sit near vio, which put 3.6 V across xmcs at ff_hot. Three wide
+* diodes from c2 hold released below c2 by about 1.6 V (ff_hot) to 2.6 V
+* (slow, cold) at the weak pull-down's current. lag, when above c2, pulls c2
+* up through xmcs itself, so the clamp follows whichever terminal is higher,
+* and xmcs stays on with its gate that far below c2 at the clamp level.
+xmgc3 c2 gc2 gc2 c2 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; body on source, no body effect
+xmgc2 gc2 gc1 gc1 gc2 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgc1 gc1 released released gc1 sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * preset release
 xmpp preset pr vio vio sg13_hv_pmos w=1u l=80u as=0.34p ad=0.34p ps=2.68u pd=2.68u

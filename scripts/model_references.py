@@ -263,7 +263,9 @@ set num_threads=1
         """
         print(f"model: reference noise, then its level at {len(self.temps)} temperatures", flush=True)
         control = f"{{start}}\nnoise v(vref_f) vvout {NOISE_SWEEP} 1\nsetplot noise1\nwrite reference_noise.raw"
-        log, vectors = self.simulator.run_started("reference_noise", "Reference noise", self.reference_body(control),
+        # KLU, the configurations' solver, breaks .noise
+        body = ".options sparse\n" + self.reference_body(control)
+        log, vectors = self.simulator.run_started("reference_noise", "Reference noise", body,
                                                   raw="reference_noise.raw", start_time=BLOCK_START_TIME)
         result = {"frequency": noise_frequency(vectors, "reference noise"),
                   "noise": block_densities(vectors, "reference noise"), "drift": {}}
