@@ -224,13 +224,9 @@ falls below about 0.93 of final, in power-down and while the core current
 is absent. Pull it up to vio or to a lower rail.
 
 The limits below hold at every corner and are project rows that CI runs.
-The typical figures come from ``signoff sim signoff/plavr.toml BENCH
---corner tt`` with the extracted core. The supply current, the output
-after power-down and the en thresholds were run on the circuit before the
-last fixes of its review (the pull-up on the start-up's released node, the
-power-good thresholds at 0.97 and 0.93 and trtol=1). The wake-up rows come
-from the final circuit, with en also low for 100 us, and the start-up row
-from the CI run of the final circuit.
+The worst figures over the corners and the typical ones at tt come from
+the clean-clone CI run of this tree (``signoff run signoff/plavr.toml``),
+with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -238,38 +234,73 @@ from the CI run of the final circuit.
    * - Parameter
      - Conditions
      - Typ (tt)
+     - Worst
      - Limit
    * - Supply current with en low
      - 5.5 ms after en falls, no load
-     - 0.10 uA
+     - @OFFT@
+     - @OFFW@
      - at most 1 uA
    * - vout 5 ms after en falls
      - 1 uF, no load
-     - 1.1 mV
+     - @OUTT@
+     - @OUTW@
      - at most 0.1 V
-   * - en rising and falling thresholds
+   * - pgood with en low
+     - 100 kOhm to vio
+     - @PGT@
+     - @PGW@
+     - at most 0.3 V
+   * - en rising threshold
      - 3.2 mV/us ramp, vio 2.7 and 3.6 V
-     - 0.81 to 0.85 V and 0.57 to 0.60 V
-     - 0.5 to 1.2 V, at least 0.15 V apart
+     - @RIT@
+     - @RIW@
+     - 0.5 to 1.2 V
+   * - en falling threshold
+     - as above
+     - @FAT@
+     - @FAW@
+     - 0.5 to 1.2 V
+   * - en hysteresis
+     - as above
+     - @HYT@
+     - @HYW@
+     - at least 0.15 V
    * - Wake-up settling to 2%
      - from 0 V and after 20 and 100 us low, 0 and 10 mA
-     - 83.7 us
+     - @WST@
+     - @WSW@
      - at most 200 us
    * - Wake-up peak output
      - as above
-     - 1.201 V
+     - @WPT@
+     - @WPW@
      - at most 1.26 V
    * - vout at the pgood release against final
-     - wake-up as above
-     - 0.968, one release
+     - wake-up as above, one release each
+     - @WGT@
+     - @WGW@
      - at least 0.95, one release
    * - vout at the pgood release against final
-     - start-up, both ramps and loads (CI, every corner)
-     - 0.967 (worst 0.966, ss_cold)
+     - start-up, both ramps and loads, one release each
+     - @SGT@
+     - @SGW@
      - at least 0.95, one release
+   * - vout 2.5 ms into a start-up that en ends at 40 us
+     - no load
+     - @MOT@
+     - @MOW@
+     - at most 0.1 V, no pgood release
+   * - Settling after en low from 40 to 60 us of a start-up
+     - 0 and 10 mA
+     - @MBT@
+     - @MBW@
+     - at most 200 us, one release
    * - Largest sg13_hv gate-source voltage
-     - regulation, 5 ms en low, wake-up, ff_hot
-     - judged by CI, not recorded here
+     - rail ramp, start-up, regulation, 5 ms en low, wake-up, 3.6 V, at
+       ff_hot and at ss, -40 C
+     -
+     - @STW@
      - at most 3.0 V
 
 .. image:: wakeup.png

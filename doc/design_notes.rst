@@ -587,15 +587,20 @@ Lag clamp switch overstressed at every rail ramp
    Ten microseconds into a rail ramp to 3.6 V at ff_hot, and again at the
    wake-up, the preset held the start-up node released at ground while c2
    followed vio, so the lag clamp switch xmcs saw 3.59 V gate-source
-   (finding F5). Three 2u/1u diodes from c2 to released brought it only to
-   3.29 V, because lag, still near vio, drives c2 up through xmcs itself.
-   released now has a floor three 4u/1u diodes below vio, against a
-   pull-down xmnq weakened from 1u/1u to 1u/10u, so no terminal of xmcs is
-   far above its gate. The stress bench, which now scans from the start of
-   the rail ramp, gave 2.70 V at ff_hot for both loads, the worst device
-   now being an inverter of the power-good block on vhi (``signoff sim
-   signoff/plavr.toml stress --corner ff_hot``), and the start-up bench met
-   every row at ff_hot.
+   (finding F5). Three 2u/1u diodes from c2 to released, against the
+   1u/1u pull-down xmnq, brought it only to 3.29 V: xmnq drew so much
+   through them that they stood near 3 V. A floor three 4u/1u diodes below
+   vio, against xmnq at 1u/10u, gave 2.70 V at ff_hot but 3.13 V at ss,
+   -40 C and 3.6 V, where the diodes are slowest, and at ff_hot it left
+   released only about 0.5 V below c2's clamp level, so xmcs was barely on.
+   The clamp now runs from c2 again, three 8u/1u diodes, against xmnq at
+   1u/40u (at most about 2 uA). Since lag, when it is the higher terminal,
+   pulls c2 up through xmcs, the clamp follows the higher terminal, and
+   xmcs is fully on at the clamp level. The stress bench, which now scans
+   from the start of the rail ramp, gave 2.70 V at ff_hot and 2.92 V at
+   ss, -40 C and 3.6 V (``signoff sim signoff/plavr.toml stress``), the
+   worst device at ff_hot now an inverter of the power-good block on vhi,
+   and the start-up bench met every row at every corner.
 
 Simulation
 ----------
@@ -629,3 +634,25 @@ Transient starts on KLU crawl at steps near 1 us
    back on ``optran``, on KLU at 0.1 to
    0.25 us steps, which passed where the longer steps failed, then on the
    default solver at the longer steps.
+
+Regulation points by operating point took half an hour a sample
+   Each of the 36 points of a regulation sample was an operating point
+   with its own 3 ms start, so a sample took more than 20 minutes even
+   from settled transients. The sweep now runs one transient a
+   temperature that steps the supply and the load through the six points,
+   holding the first 2 ms and each other 1 ms, and reads the output as its
+   mean over the last 50 us of each, settled to 0.5 mV as the trim
+   readings are. At -40 C, 2.7 V and no load this read 1.20314 V where the
+   operating point gave 1.20311 V. A sample takes about 8 minutes, six
+   transients of about 70 s and the trim search.
+
+Regulation sweep released the load at no load
+   The first order of the sweep went from 10 mA to no load at 3.3 V. The
+   regulator cannot sink current, so the output, lifted by the load
+   release, came down only through the few microamps the output draws
+   itself, and at 27 C drifted 0.70 mV in the last 50 us of the
+   segment in all eight samples of the clean-clone CI run. The sweep now
+   starts at 3.6 V, steps down to 2.7 V at no load, then takes 10 mA and
+   steps back up, so it never releases the load or raises the supply at
+   no load. ``signoff sim signoff/plavr.toml regulation --corner tt`` then
+   met the row in all eight samples, 0.874% worst.

@@ -303,10 +303,11 @@ regulator's benches (F1 to F3). The rows named below are project rows of
        xmcs sees 3.59 V gate-source. It predates the power-down mode. The
        shorted-output scan starts at 400 us and never saw it.
      - Serious
-     - released has a floor three diodes below vio, against a weaker
-       pull-down, so no terminal of xmcs sits more than about 2.1 V above
-       its gate at ff_hot. A clamp from c2 alone left 3.29 V, since lag
-       drives c2 through xmcs (design notes).
+     - Three wide diodes from c2 to released, against a pull-down of at
+       most about 2 uA, hold the gate of xmcs within about 1.6 to 2.6 V
+       of c2, and lag, when higher, pulls c2 up through xmcs, so the clamp
+       follows the higher terminal. Two earlier clamps are in the design
+       notes.
      - Rows hv_gate_stress and hv_gate_stress_cold: the stress bench now
        scans from the start of the rail ramp, through the start-up,
        regulation, power-down and wake-up.

@@ -46,53 +46,55 @@ The bandgap core is drawn (`layout/bandgap_core.tcl`) and every bench
 simulates its extracted netlist, with the other blocks as schematics with
 estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (ss, 2.7 V,
 -40 C, wcs passives and npn13G2) and ff_hot (ff, 3.6 V, 85 C, bcs passives
-and npn13G2). The worst figures come from `signoff run signoff/plavr.toml`
-(or `signoff/bandgap_core.toml` for the drawn core) in CI on a clean clone,
-and are the worst over the corners and the bench parameters, with the corner
-where it occurs. The two short-circuit rows come from `make short`. The
-typical column is the worst figure at tt from `signoff sim signoff/plavr.toml
-BENCH --corner tt` (the regulation bench without mismatch samples), and the
-line step comes from `make curves` at tt. Every run simulates the extracted
-core. The model rows come from the model bench `model`, which CI runs at
-every corner: a Python model whose parameters come from block runs at the
-same corner. Its load regulation term is the whole regulator's DC output
-move from 10 mA to no load at that corner.
+and npn13G2). The worst figures and the typical column come from one
+clean-clone CI run (`.ci/run`, which runs `signoff run` on
+`signoff/plavr.toml` and `signoff/bandgap_core.toml`) of this tree: the
+worst over the corners and the bench parameters, with where it occurs, and
+the worst at tt. The model rows come from the model bench `model`, which CI
+runs at every corner: a Python model whose parameters come from block runs
+at the same corner. The short-circuit rows (`make short`) and the line step
+(`make curves`) run outside CI and were not rerun since the power-down mode
+went in.
 
 | Row | Limit | Worst figure | Where | Typical (tt) | Status |
 |---|---|---|---|---|---|
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
-| Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met (CI, with en and pgood) |
-| Output error after trim (regulation.error_pct) | at most 2.5% | 0.828% before the power-down mode | tt, sample 2 of 8 | | open: operating points at -40 C, 2.7 V stall (`signoff/pending`) |
-| Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | 1.28% | ss_cold, worst-case sum | 1.23% | met (model) |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | 3.64% before the power-down mode | tt, sample 5 of 8 | | open, as above |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | 106.9 us | ss_cold, 10 mA, 10 us ramp | 78.8 us | met (CI, with en and pgood) |
-| Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ss_cold, no load, 1 ms ramp | 0.9673 | met (CI) |
-| Start-up at ss_cold with mismatch (project row) | at most 200 us | 100.7 us | ss_cold, sample 7 of 8 | | met |
-| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
-| Loop phase margin (loop.pm_deg) | at least 50 deg | 56.9 deg | ss_cold, over the runs that started | | open: the start at ss_cold, 10 mOhm, no load stalls (`signoff/pending`) |
-| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.6 deg | ss_cold, no load | 69.3 deg | met |
-| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.1 dB | ss_cold, 10 mOhm | 70.7 dB | met |
+| Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | @REG@ | tt, eight mismatch samples | | met |
+| Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | @BUDGET@ | worst-case sum | | met (model) |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | @UNTRIM@ | tt, eight mismatch samples | | reported |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | @SETTLE@ | | | met |
+| Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | @SPGOOD@ | | | met |
+| Start-up at ss_cold with mismatch (project row) | at most 200 us | @SCOLD@ | ss_cold, eight samples | | met |
+| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | @SPEAK@ | | | met |
+| Loop phase margin (loop.pm_deg) | at least 50 deg | 56.9 deg | ss_cold, 10 mOhm, 10 mA | 69.0 deg | met |
+| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 66.2 deg | ss_cold, no load | | met |
+| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.3 dB | ss_cold, 10 mOhm | 71.9 dB | met |
 | PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
-| PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | 46.7 dB | ss_cold, 10 mOhm | 47.9 dB | met (model) |
-| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | 0.43 dB | tt | 0.43 dB | met |
-| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
-| Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV | reported |
+| PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | @MPSRR@ | | 47.9 dB | met (model) |
+| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | @MERR@ | | 0.43 dB | met |
+| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | | met |
+| Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV before the power-down mode | reported |
 | Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
-| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | 354 uV | stretch, missed at every corner |
-| Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | 380 uV | ss_cold | 354 uV | stretch, missed (model) |
-| Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA | ff, 2.7 and 3.6 V, 85 C | | met |
-| Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA | ff, 2.7 and 3.6 V, 85 C | | reported |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.6 deg | ss_cold, no load | | met |
+| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 381 uV | ss_cold, 10 mA | 353 uV | stretch, missed at every corner |
+| Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | @MNOISE@ | | | stretch, missed (model) |
+| Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | met |
+| Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | reported |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | @CORE@ | | | met |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
-| Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | | | 0.10 uA | tt run |
-| Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | | | 1.1 mV | tt run |
-| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | | | 0.81 to 0.85 V (2.7 and 3.6 V) | tt run |
-| en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | | | 0.57 to 0.60 V | tt run |
-| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | | | 0.24 V | tt run |
-| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | | | 83.7 us (10 mA, from 0 V) | tt run, final circuit |
-| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | | | 1.201 V | tt run, final circuit |
-| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | | | 0.968 | tt run, final circuit |
-| Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V at ff_hot | | | | judged by CI, not recorded here (design review F1 and F2) |
+| Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | 0.235 uA | ff_hot | 0.10 uA | met |
+| Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | 4.2 mV | ff_hot | 1.1 mV | met |
+| pgood in power-down, 100 kOhm to vio (powerdown.pgood_off_v, project row) | at most 0.3 V | 28 mV | ff_hot | 25 mV | met |
+| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | 0.73 to 0.96 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.81 to 0.85 V | met |
+| en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | 0.51 to 0.67 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.57 to 0.61 V | met |
+| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | 0.22 V | ff_hot, 2.7 V | 0.24 V | met |
+| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | @WSETTLE@ | | | met |
+| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | @WPEAK@ | | | met |
+| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | @WPGOOD@ | | | met |
+| Output 2.5 ms into a start-up that en ends at 40 us (modes.vout_end_v, project row) | at most 0.1 V | @MOFF@ | | | met |
+| Settling after en is low from 40 to 60 us of a start-up (modes.settle_us, project row) | at most 200 us | @MBACK@ | | | met |
+| Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V | @STRESS@ | | | met |
+| The same, ss, -40 C, 3.6 V (hv_gate_stress_cold, project row) | at most 3.0 V | @STRESSC@ | | | met |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
@@ -105,14 +107,6 @@ The shorted output (`make short`, results in `doc/shorted_output.rst`) and
 the corner crossings (`make crossings`, results in
 `doc/corner_crossings.rst`) run outside CI. Both documents were made on the
 circuit before the power-down mode and have not been rerun on it.
-
-Rows marked *tt run* come from `signoff sim signoff/plavr.toml BENCH
---corner tt`, those without *final circuit* on the power-down circuit
-before the last fixes of its review
-(the pull-up on the start-up's released node, the power-good thresholds at
-0.97 and 0.93, and trtol=1 for every simulation). CI runs every one of
-these rows at every corner, and the verdict of that run is the one that
-counts.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their measured figure and the reason. The datasheet is
