@@ -238,69 +238,69 @@ with the extracted core.
      - Limit
    * - Supply current with en low
      - 5.5 ms after en falls, no load
-     - @OFFT@
-     - @OFFW@
+     - 0.10 uA
+     - 0.235 uA (ff_hot)
      - at most 1 uA
    * - vout 5 ms after en falls
      - 1 uF, no load
-     - @OUTT@
-     - @OUTW@
+     - 1.1 mV
+     - 4.2 mV (ff_hot)
      - at most 0.1 V
    * - pgood with en low
      - 100 kOhm to vio
-     - @PGT@
-     - @PGW@
+     - 25 mV
+     - 28 mV (ff_hot)
      - at most 0.3 V
    * - en rising threshold
      - 3.2 mV/us ramp, vio 2.7 and 3.6 V
-     - @RIT@
-     - @RIW@
+     - 0.79 to 0.83 V
+     - 0.73 to 0.90 V
      - 0.5 to 1.2 V
    * - en falling threshold
      - as above
-     - @FAT@
-     - @FAW@
+     - 0.57 to 0.61 V
+     - 0.51 to 0.67 V
      - 0.5 to 1.2 V
    * - en hysteresis
      - as above
-     - @HYT@
-     - @HYW@
+     - 0.22 V
+     - 0.21 V (ss_cold, 2.7 V)
      - at least 0.15 V
    * - Wake-up settling to 2%
      - from 0 V and after 20 and 100 us low, 0 and 10 mA
-     - @WST@
-     - @WSW@
+     - 84.3 us
+     - 113.0 us (ss_cold, 10 mA, from 0 V)
      - at most 200 us
    * - Wake-up peak output
      - as above
-     - @WPT@
-     - @WPW@
+     - 1.201 V
+     - 1.208 V (ff_hot, no load)
      - at most 1.26 V
    * - vout at the pgood release against final
      - wake-up as above, one release each
-     - @WGT@
-     - @WGW@
+     - 0.9675
+     - 0.9665 (ss_cold, no load, from 0 V)
      - at least 0.95, one release
    * - vout at the pgood release against final
      - start-up, both ramps and loads, one release each
-     - @SGT@
-     - @SGW@
+     - 0.9671
+     - 0.9655 (ff_hot, no load)
      - at least 0.95, one release
    * - vout 2.5 ms into a start-up that en ends at 40 us
      - no load
-     - @MOT@
-     - @MOW@
+     - 47 mV
+     - 95 mV (ff_hot)
      - at most 0.1 V, no pgood release
    * - Settling after en low from 40 to 60 us of a start-up
      - 0 and 10 mA
-     - @MBT@
-     - @MBW@
+     - 79.7 us
+     - 100.2 us (ss_cold, 10 mA)
      - at most 200 us, one release
    * - Largest sg13_hv gate-source voltage
      - rail ramp, start-up, regulation, 5 ms en low, wake-up, 3.6 V, at
        ff_hot and at ss, -40 C
      -
-     - @STW@
+     - 2.70 V at ff_hot, 2.92 V at ss, -40 C
      - at most 3.0 V
 
 .. image:: wakeup.png
@@ -366,43 +366,43 @@ specification bounds only the other side.
    * - Quiescent current (uA)
      - no load
      -
-     - 34.2
+     - 35.7
      -
      - at most 60 at tt
      - CI
    * - Output error after the 27 C trim (%)
      - -40 to 85 C, 2.7 to 3.6 V, 0 and 10 mA, 8 mismatch samples at tt
      -
-     - 0.303 (no mismatch)
-     - 0.828 (sample 2)
+     - 0.19 to 0.87 over the samples
+     - 0.874 (sample 2)
      - at most 2.5
-     - CI, tt
+     - CI
    * - Output error after the trim, error budget (%)
      - as above, worst-case sum of the terms (root-sum-square 0.77 to 0.79)
      -
-     - 1.23
-     - 1.28 (ss_cold)
+     - 1.29
+     - @BUDGETMAX@
      - at most 2.5
      - model
    * - Output error at code 8, untrimmed (%)
      - as above
      -
-     - 0.303 (no mismatch)
-     - 3.64 (sample 5)
+     - 0.75 to 3.28 over the samples
+     - 3.28 (sample 5)
      - reported
-     - CI, tt
+     - CI
    * - Start-up settling to 2% (us)
      - from the rail reaching 2.7 V, 10 us and 1 ms ramps, 0 and 10 mA
      -
-     - 68.6
-     - 90.7 (ss_cold, 10 mA, 10 us ramp)
+     - 79.2
+     - 108.5 (ss_cold, 10 mA, 10 us ramp)
      - at most 200
      - CI, tt
    * - Start-up settling with mismatch (us)
      - ss_cold, 10 us ramp, no load, 8 samples
      -
      -
-     - 100.7 (sample 7)
+     - 122.8 (sample 7)
      - at most 200
      - CI
    * - Peak output during start-up (V)
@@ -414,22 +414,22 @@ specification bounds only the other side.
      - CI, tt
    * - Loop phase margin (deg)
      - 0 to 10 mA, ESR 10 mOhm to 0.5 Ohm
-     - 57.3 (ss_cold, 10 mA, 10 mOhm)
-     - 69.2
+     - 56.9 (ss_cold, 10 mA, 10 mOhm)
+     - 69.0
      -
      - at least 50
      - CI, tt
    * - Bandgap loop phase margin (deg)
      - 0 and 10 mA
-     - 65.6 (ss_cold, no load)
-     - 69.3
+     - 65.4 (ss_cold, no load)
+     - 69.2
      -
      - at least 50
      - CI, tt
    * - PSRR at DC (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
-     - 56.1 (ss_cold, 10 mOhm)
-     - 70.7
+     - 56.6 (ss_cold, 10 mOhm)
+     - 71.9
      -
      - at least 50
      - CI, tt
@@ -442,7 +442,7 @@ specification bounds only the other side.
      - CI, tt
    * - PSRR at 100 kHz, model (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
-     - 46.7 (ss_cold, 10 mOhm)
+     - @MPSRRMIN@
      - 47.9
      -
      - at least 25
@@ -451,7 +451,7 @@ specification bounds only the other side.
      - 10 mA
      -
      - 0.43
-     - 0.43 (tt)
+     - @MERRMAX@
      - at most 3
      - model
    * - Load step undershoot (mV)
@@ -464,7 +464,7 @@ specification bounds only the other side.
    * - Line step deviation (mV)
      - 2.7 to 3.6 V and back in 1 us, 10 mA, ESR 0.1 Ohm
      -
-     - 4.77
+     - 4.77 (before the power-down mode)
      -
      - reported
      - curves
@@ -478,20 +478,20 @@ specification bounds only the other side.
    * - Output noise, 10 Hz to 100 kHz (uVrms)
      - 0 and 10 mA
      -
-     - 354
+     - 353
      - 379 (ss_cold, 10 mA)
      - at most 150 (stretch, not met)
      - CI, tt
    * - Output noise, 10 Hz to 100 kHz, model (uVrms)
      - 10 mA
      -
-     - 354
-     - 380 (ss_cold)
+     - 355
+     - @MNOISEMAX@
      - at most 150 (stretch)
      - model
    * - Output short, settled rail current (mA)
      - 10 mOhm to ground for 200 us, 0 and 10 mA before, ff and 85 C at 2.7
-       and 3.6 V
+       and 3.6 V, before the power-down mode
      - 41.7 (ff, 2.7 V, 85 C)
      -
      - 47.2 (ff_hot)
@@ -545,8 +545,11 @@ trim load to no load. The start-up's npn detector draws about 2.5 nA of
 base current from va at tt, about 0.1% of VREF. The reference block runs
 include the start-up with its detector, so the trim removes the 27 C part
 of that error and its move with temperature is inside the reference drift
-term. The regulation bench's transistor figure is 0.83% worst
-over eight mismatch samples at tt (CI).
+term. The regulation bench's transistor figure is 0.874% worst over eight
+mismatch samples at tt (CI). That bench reads the 18 points of each code
+from one transient a temperature that steps the supply and the load
+through them, each held 1 ms (the first 2 ms) and read as the mean of its
+last 50 us, settled to 0.5 mV, as the trim readings are.
 
 .. list-table::
    :header-rows: 1

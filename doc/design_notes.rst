@@ -656,3 +656,24 @@ Regulation sweep released the load at no load
    steps back up, so it never releases the load or raises the supply at
    no load. ``signoff sim signoff/plavr.toml regulation --corner tt`` then
    met the row in all eight samples, 0.874% worst.
+
+Block operating points at ss_cold
+   The model bench's block deck of the error amplifier, buffer and pass
+   gate, whose operating point is Newton alone with its nets held at the
+   levels of the whole regulator, met a singular pivot on KLU at ss_cold
+   in the clean-clone CI run, and failed on the default solver as well:
+   the inner nodes of the start-up's new clamp diodes from c2 to released
+   are defined only by leakage once released sits at vio. Such block
+   decks now run on the default solver with a 1 TOhm shunt on every node
+   (1 pA a volt), with which the deck's operating point took under a
+   second; the bench still checks the block's levels against the
+   regulator's.
+
+Planted pass-gate pull-up fault not caught
+   With the buffer's power-down pull-up on pgate left out, the power-down
+   bench gave the same supply current, output and pgood level to three
+   digits at every corner in the clean-clone CI run, so within 5.5 ms of en
+   low something else holds the pass device off. The fault stays in and is
+   listed in ``signoff/pending``; a second planted fault, the output
+   discharge left out, fails the power-down output row (1.13 V after 5 ms
+   at tt, ``signoff sim`` on a patched copy).

@@ -238,8 +238,15 @@ def run_with_op(simulator, name, title, body, started):
     """Run a deck that writes NAME_op.raw and NAME.raw; return the vectors of both."""
     op_raw = simulator.folder / f"{name}_op.raw"
     op_raw.unlink(missing_ok=True)
-    run = simulator.run_started if started else simulator.run
-    _, vectors = run(name, title, body, raw=f"{name}.raw")
+    if started:
+        _, vectors = simulator.run_started(name, title, body, raw=f"{name}.raw")
+    else:
+        # A block's operating point by Newton alone, with its nets held at the
+        # regulator's levels. At ss_cold KLU met a singular pivot there, and
+        # the default solver failed on the start-up's clamp diodes, whose
+        # inner nodes only leakage defines once released sits at vio. A
+        # 1 TOhm shunt on every node (1 pA a volt) gives them a DC path.
+        _, vectors = simulator.run(name, title, ".options sparse rshunt=1e12\n" + body, raw=f"{name}.raw")
     return read_extra_raw(simulator.folder, op_raw.name, title), vectors
 
 

@@ -60,23 +60,23 @@ went in.
 |---|---|---|---|---|---|
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
 | Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met |
-| Output error after trim (regulation.error_pct) | at most 2.5% | @REG@ | tt, eight mismatch samples | | met |
+| Output error after trim (regulation.error_pct) | at most 2.5% | 0.874% | tt, sample 2 of 8 | 0.19 to 0.87% over the samples | met |
 | Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | @BUDGET@ | worst-case sum | | met (model) |
-| Untrimmed output error (regulation.untrimmed_pct) | reported | @UNTRIM@ | tt, eight mismatch samples | | reported |
-| Start-up settling to 2% (startup.settle_us) | at most 200 us | @SETTLE@ | | | met |
-| Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | @SPGOOD@ | | | met |
-| Start-up at ss_cold with mismatch (project row) | at most 200 us | @SCOLD@ | ss_cold, eight samples | | met |
-| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | @SPEAK@ | | | met |
+| Untrimmed output error (regulation.untrimmed_pct) | reported | 3.28% | tt, sample 5 of 8 | 0.75 to 3.28% over the samples | reported |
+| Start-up settling to 2% (startup.settle_us) | at most 200 us | 108.5 us | ss_cold, 10 mA, 10 us ramp | 79.2 us | met |
+| Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ff_hot, no load, 10 us ramp | 0.9671 | met |
+| Start-up at ss_cold with mismatch (project row) | at most 200 us | 122.8 us | ss_cold, sample 7 of 8 | | met |
+| Start-up peak output (startup.vout_peak_v, project row) | at most 1.26 V | 1.212 V | ff_hot, no load, 1 ms ramp | 1.207 V | met |
 | Loop phase margin (loop.pm_deg) | at least 50 deg | 56.9 deg | ss_cold, 10 mOhm, 10 mA | 69.0 deg | met |
-| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 66.2 deg | ss_cold, no load | | met |
-| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 57.3 dB | ss_cold, 10 mOhm | 71.9 dB | met |
+| Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.4 deg | ss_cold, no load | 69.2 deg | met |
+| PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.6 dB | ss_cold, 10 mOhm | 71.9 dB | met |
 | PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
 | PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | @MPSRR@ | | 47.9 dB | met (model) |
 | Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | @MERR@ | | 0.43 dB | met |
-| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | | met |
+| Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
 | Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV before the power-down mode | reported |
 | Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
-| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 381 uV | ss_cold, 10 mA | 353 uV | stretch, missed at every corner |
+| Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | 353 uV | stretch, missed at every corner |
 | Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | @MNOISE@ | | | stretch, missed (model) |
 | Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | met |
 | Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | reported |
@@ -85,16 +85,16 @@ went in.
 | Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | 0.235 uA | ff_hot | 0.10 uA | met |
 | Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | 4.2 mV | ff_hot | 1.1 mV | met |
 | pgood in power-down, 100 kOhm to vio (powerdown.pgood_off_v, project row) | at most 0.3 V | 28 mV | ff_hot | 25 mV | met |
-| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | 0.73 to 0.96 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.81 to 0.85 V | met |
+| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | 0.73 to 0.90 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.79 to 0.83 V | met |
 | en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | 0.51 to 0.67 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.57 to 0.61 V | met |
-| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | 0.22 V | ff_hot, 2.7 V | 0.24 V | met |
-| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | @WSETTLE@ | | | met |
-| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | @WPEAK@ | | | met |
-| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | @WPGOOD@ | | | met |
-| Output 2.5 ms into a start-up that en ends at 40 us (modes.vout_end_v, project row) | at most 0.1 V | @MOFF@ | | | met |
-| Settling after en is low from 40 to 60 us of a start-up (modes.settle_us, project row) | at most 200 us | @MBACK@ | | | met |
-| Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V | @STRESS@ | | | met |
-| The same, ss, -40 C, 3.6 V (hv_gate_stress_cold, project row) | at most 3.0 V | @STRESSC@ | | | met |
+| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | 0.21 V | ss_cold, 2.7 V | 0.22 V | met |
+| Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | 113.0 us | ss_cold, 10 mA, from 0 V | 84.3 us | met |
+| Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | 1.208 V | ff_hot, no load, from 0 V | 1.201 V | met |
+| Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9665 | ss_cold, no load, from 0 V | 0.9675 | met |
+| Output 2.5 ms into a start-up that en ends at 40 us (modes.vout_end_v, project row) | at most 0.1 V | 95 mV | ff_hot | 47 mV | met |
+| Settling after en is low from 40 to 60 us of a start-up (modes.settle_us, project row) | at most 200 us | 100.2 us | ss_cold, 10 mA | 79.7 us | met |
+| Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V | 2.70 V | ff_hot | | met |
+| The same, ss, -40 C, 3.6 V (hv_gate_stress_cold, project row) | at most 3.0 V | 2.92 V | ss, -40 C, 3.6 V | | met |
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
@@ -109,7 +109,10 @@ the corner crossings (`make crossings`, results in
 circuit before the power-down mode and have not been rerun on it.
 
 The rows that are not met yet, and the parts not built yet, are listed in
-`signoff/pending` with their measured figure and the reason. The datasheet is
+`signoff/pending` with their measured figure and the reason. Every row of
+the table above was met in the last full CI run but the model rows at
+ss_cold, whose block deck stopped on the solver there (since mended, see
+the design notes); the list holds one planted fault that no row catches. The datasheet is
 in `doc/datasheet.rst`, the review of the plan in `doc/design_review.rst` and
 the failures met during the design in `doc/design_notes.rst`.
 
@@ -144,7 +147,13 @@ While you design, run one bench at one corner, for example
 `signoff sim signoff/plavr.toml loop --corner tt`.
 
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
-present, and runs `make test`. Before the power-down mode, `.ci/run` took 1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. The power-down benches and the finer time steps (trtol=1) make it longer; the transients at tt and no load now take 10 to 18 CPU minutes each.
+present, and runs `make test`. Before the power-down mode, `.ci/run` took
+1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. With the
+power-down benches, the spec check of the clean-clone run of the last full
+CI run on this machine took 2455 s on 8 cores, and the whole run close to
+an hour, about twice the 30 minutes aimed at: the loop bench's 24 runs at
+ss_cold and ff_hot each start three times by `optran`, about 4 minutes a
+run, because Newton from a settled transient does not converge there.
 
 ## Layout of the repository
 
