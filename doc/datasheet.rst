@@ -337,7 +337,9 @@ The runs named in the last column are:
      - ``make curves``, at tt
      - extracted core, other blocks schematic
    * - model
-     - the model bench ``model`` of ``signoff/plavr.toml``
+     - the model bench ``model`` of ``signoff/plavr.toml`` in the CI run at
+       tt and ff_hot, and ``signoff sim signoff/plavr.toml model --corner
+       ss_cold`` at ss_cold, after a fix of a block deck that stopped there
      - Python model with parameters from block runs
 
 Min and Max are the extremes over the CI corners and the row's conditions,
@@ -381,7 +383,7 @@ specification bounds only the other side.
      - as above, worst-case sum of the terms (root-sum-square 0.77 to 0.79)
      -
      - 1.29
-     - @BUDGETMAX@
+     - 1.35 (ss_cold)
      - at most 2.5
      - model
    * - Output error at code 8, untrimmed (%)
@@ -442,7 +444,7 @@ specification bounds only the other side.
      - CI, tt
    * - PSRR at 100 kHz, model (dB)
      - 10 mA, ESR 10 mOhm and 0.5 Ohm
-     - @MPSRRMIN@
+     - 46.7 (ss_cold, 10 mOhm)
      - 47.9
      -
      - at least 25
@@ -451,7 +453,7 @@ specification bounds only the other side.
      - 10 mA
      -
      - 0.43
-     - @MERRMAX@
+     - 0.43 (tt)
      - at most 3
      - model
    * - Load step undershoot (mV)
@@ -486,7 +488,7 @@ specification bounds only the other side.
      - 10 mA
      -
      - 355
-     - @MNOISEMAX@
+     - 383 (ss_cold)
      - at most 150 (stretch)
      - model
    * - Output short, settled rail current (mA)
@@ -549,7 +551,10 @@ term. The regulation bench's transistor figure is 0.874% worst over eight
 mismatch samples at tt (CI). That bench reads the 18 points of each code
 from one transient a temperature that steps the supply and the load
 through them, each held 1 ms (the first 2 ms) and read as the mean of its
-last 50 us, settled to 0.5 mV, as the trim readings are.
+last 50 us, settled to 0.5 mV, as the trim readings are. The tt and
+ff_hot columns below come from the clean-clone CI run, the ss_cold column
+from ``signoff sim signoff/plavr.toml model --corner ss_cold`` after the
+fix of a block deck that stopped there in that run.
 
 .. list-table::
    :header-rows: 1
@@ -563,9 +568,9 @@ last 50 us, settled to 0.5 mV, as the trim readings are.
      - 0.045
      - 0.041
    * - Reference mismatch drift
-     - 0.665
-     - 0.674
-     - 0.654
+     - 0.661
+     - 0.667
+     - 0.651
    * - Amplifier offset drift
      - 0.011
      - 0.015
@@ -579,25 +584,25 @@ last 50 us, settled to 0.5 mV, as the trim readings are.
      - 0.001
      - 0.000
    * - Trim quantisation, half the largest step
-     - 0.400
-     - 0.400
-     - 0.400
+     - 0.424
+     - 0.424
+     - 0.424
    * - Line regulation, 2.7 to 3.6 V
-     - 0.014
-     - 0.069
-     - 0.022
+     - 0.018
+     - 0.074
+     - 0.020
    * - Load regulation, 10 mA to no load
-     - 0.032
-     - 0.045
-     - 0.038
+     - 0.069
+     - 0.087
+     - 0.087
    * - Worst case (sum)
-     - 1.23
-     - 1.28
-     - 1.20
+     - 1.29
+     - 1.35
+     - 1.26
    * - Root sum of squares
-     - 0.78
      - 0.79
-     - 0.77
+     - 0.80
+     - 0.78
 
 The output noise from 10 Hz to 100 kHz at 10 mA, in uVrms, with the share of
 each block (model). The noise bench gives 354, 380 and 335 uVrms on the

@@ -52,7 +52,9 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on
 worst over the corners and the bench parameters, with where it occurs, and
 the worst at tt. The model rows come from the model bench `model`, which CI
 runs at every corner: a Python model whose parameters come from block runs
-at the same corner. The short-circuit rows (`make short`) and the line step
+at the same corner. In that CI run the model bench stopped at ss_cold on a
+block deck's solver; its ss_cold figures come from `signoff sim
+signoff/plavr.toml model --corner ss_cold` after the fix (design notes). The short-circuit rows (`make short`) and the line step
 (`make curves`) run outside CI and were not rerun since the power-down mode
 went in.
 
@@ -61,7 +63,7 @@ went in.
 | Output at code 8 (function.vout_v) | 1.128 to 1.272 V, 1.17 to 1.23 V at tt | 1.1967 to 1.2003 V | over the corners and loads | 1.1967 to 1.1976 V | met |
 | Quiescent current (function.iq_ua) | at most 60 uA at tt | 35.7 uA | tt, no load | 35.7 uA | met |
 | Output error after trim (regulation.error_pct) | at most 2.5% | 0.874% | tt, sample 2 of 8 | 0.19 to 0.87% over the samples | met |
-| Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | @BUDGET@ | worst-case sum | | met (model) |
+| Output error after trim, model budget (model.model_budget_pct) | at most 2.5% | 1.35% | ss_cold, worst-case sum | 1.29% | met (model) |
 | Untrimmed output error (regulation.untrimmed_pct) | reported | 3.28% | tt, sample 5 of 8 | 0.75 to 3.28% over the samples | reported |
 | Start-up settling to 2% (startup.settle_us) | at most 200 us | 108.5 us | ss_cold, 10 mA, 10 us ramp | 79.2 us | met |
 | Output at the pgood release, start-up (startup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9655 | ff_hot, no load, 10 us ramp | 0.9671 | met |
@@ -71,16 +73,16 @@ went in.
 | Bandgap loop phase margin (bgloop.pm_deg) | at least 50 deg | 65.4 deg | ss_cold, no load | 69.2 deg | met |
 | PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.6 dB | ss_cold, 10 mOhm | 71.9 dB | met |
 | PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
-| PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | @MPSRR@ | | 47.9 dB | met (model) |
-| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | @MERR@ | | 0.43 dB | met |
+| PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | 46.7 dB | ss_cold, 10 mOhm | 47.9 dB | met (model) |
+| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | 0.43 dB | tt | 0.43 dB | met |
 | Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
 | Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV before the power-down mode | reported |
 | Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
 | Output noise, 10 Hz to 100 kHz (noise.vn_uvrms, stretch) | at most 150 uV | 379 uV | ss_cold, 10 mA | 353 uV | stretch, missed at every corner |
-| Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | @MNOISE@ | | | stretch, missed (model) |
+| Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | 383 uV | ss_cold | 355 uV | stretch, missed (model) |
 | Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | met |
 | Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | reported |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | @CORE@ | | | met |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.4 deg | ss_cold, no load, from the same deck in the regulator's run | | met before; the core's own configuration was not rerun |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
 | Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | 0.235 uA | ff_hot | 0.10 uA | met |
 | Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | 4.2 mV | ff_hot | 1.1 mV | met |
