@@ -99,15 +99,21 @@ def test_simulator(tmp_path):
         simulator.run("none", "no raw", body.replace("write half.raw", ""), raw="none.raw")
 
 
-# A started deck gets its optran line, with the start time asked for
-def test_run_started(tmp_path):
+def stand_in_simulator(tmp_path, vdd, cells):
+    """A simulator on a header that sets vdd and a netlist of stand-in cells; fails without ngspice."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     header = tmp_path / "header.spice"
     netlist = tmp_path / "netlist.spice"
-    header.write_text(".param vdd=2\n")
-    netlist.write_text(".subckt halver in out\nr1 in out 1k\nr2 out 0 1k\nc1 out 0 1n\n.ends\n")
-    simulator = ngspice_run.Simulator(header, netlist, tmp_path)
+    header.write_text(f".param vdd={vdd}\n")
+    netlist.write_text(cells)
+    return ngspice_run.Simulator(header, netlist, tmp_path)
+
+
+# A started deck gets its optran line, with the start time asked for
+def test_run_started(tmp_path):
+    simulator = stand_in_simulator(tmp_path, vdd=2,
+                                   cells=".subckt halver in out\nr1 in out 1k\nr2 out 0 1k\nc1 out 0 1n\n.ends\n")
     body = "vin in 0 {vdd}\nx1 in out halver\n.control\n{start}\nop\nwrite started.raw\n.endc"
     log, vectors = simulator.run_started("started", "started halver", body, raw="started.raw", start_time=1e-4)
     assert "optran 0 0 0 2e-07 0.0001 0" in (tmp_path / "started.sp").read_text()
@@ -195,13 +201,7 @@ def test_settled_start_falls_back(tmp_path):
 
 
 def test_run_started_from_settled_transient(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "netlist.spice"
-    header.write_text(".param vdd=3\n")
-    netlist.write_text("* no cells\n")
-    simulator = ngspice_run.Simulator(header, netlist, tmp_path)
+    simulator = stand_in_simulator(tmp_path, vdd=3, cells="* no cells\n")
     body = ("vsupply supply 0 dc {vdd}\nr1 supply vout 2k\nr2 vout 0 1k\nc1 vout 0 1n\n"
             ".control\n{start}\nop\nwrite started.raw v(vout)\n.endc")
     log, vectors = simulator.run_started("started", "started divider", body, raw="started.raw", start_time=1e-4)
