@@ -677,3 +677,12 @@ Planted pass-gate pull-up fault not caught
    listed in ``signoff/pending``; a second planted fault, the output
    discharge left out, fails the power-down output row (1.13 V after 5 ms
    at tt, ``signoff sim`` on a patched copy).
+
+Newton start that never ended
+   With the planted short-channel fold fault, the psrr run at tt and
+   10 mOhm stayed in its start by Newton from the settled transient for
+   the whole 30 minutes that signoff allows a run, in the clean-clone CI
+   run; the other five runs of that fault ended. Not mended: the Newton
+   deck's fallback, a 1 ns transient start, needs a bound by count, or the
+   deck must stop where Newton fails. The fault is listed in
+   ``signoff/pending``.

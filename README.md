@@ -114,7 +114,8 @@ The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their measured figure and the reason. Every row of
 the table above was met in the last full CI run but the model rows at
 ss_cold, whose block deck stopped on the solver there (since mended, see
-the design notes); the list holds one planted fault that no row catches. The datasheet is
+the design notes); the list holds one planted fault that no row catches
+and one whose run did not finish. The datasheet is
 in `doc/datasheet.rst`, the review of the plan in `doc/design_review.rst` and
 the failures met during the design in `doc/design_notes.rst`.
 
