@@ -152,11 +152,13 @@ While you design, run one bench at one corner, for example
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
 present, and runs `make test`. Before the power-down mode, `.ci/run` took
 1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. With the
-power-down benches, the spec check of the clean-clone run of the last full
-CI run on this machine took 2455 s on 8 cores, and the whole run close to
-an hour, about twice the 30 minutes aimed at: the loop bench's 24 runs at
-ss_cold and ff_hot each start three times by `optran`, about 4 minutes a
-run, because Newton from a settled transient does not converge there.
+power-down benches, the last full clean-clone CI run on this machine took
+71 minutes on 8 cores, more than twice the 30 minutes aimed at: 2455 s for
+the spec rows, where the loop bench's 24 runs at ss_cold and ff_hot each
+start three times by `optran` (about 4 minutes a run) because Newton from a
+settled transient does not converge there, and 1802 s for the faults, most
+of it one fault run that did not finish within its 30 minutes. That run
+stopped before the core's own configuration.
 
 ## Layout of the repository
 
