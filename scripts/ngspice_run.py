@@ -198,8 +198,11 @@ SETTLE_RAMP = 10e-6
 SETTLE_STEP = 0.5e-6
 SETTLE_LARGEST = 10e-6
 SETTLE_WINDOW = 10e-6
-# Newton alone: a failed iteration falls to a 1 ns transient start, which is refused
-NEWTON_START = "optran 1 0 0 1n 1n 0"
+# Newton alone, with no gmin or source stepping and no transient start after
+# it: a zero step and stop leave the transient start out, so a failed Newton
+# ends the deck at once. A 1 ns transient start here once ran for 30 minutes
+# on a NaN from the npn13G2 self-heating limiter.
+NEWTON_START = "optran 1 0 0 0 0 0"
 NOT_NEWTON = re.compile(r"transient op started|starting (dynamic |true )?gmin stepping|starting source stepping",
                         re.IGNORECASE)
 # Largest move of vout from the transient's last point to the operating point

@@ -13,8 +13,9 @@ from short_stress import MeasureError, read_transient
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_INCLUDE = ".include cells/plavr.spice"
-# A deck's own copies of the blocks, which signoff's netlist supplies
-BLOCK_INCLUDE = re.compile(r"(?m)^\.include cells/(?!plavr\.spice$)\S+\.spice\n")
+# A deck's own copy of a block, dropped where signoff's netlist supplies the block
+BLOCK_INCLUDE = re.compile(r"(?m)^\.include cells/(?!plavr\.spice$)(\S+)\.spice\n")
+SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 START_LINE = re.compile(r"(?m)^optran 0 0 0 (\S+) (\S+) 0$")
 TRAN_LINE = re.compile(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$")
 
@@ -36,14 +37,30 @@ def parse_step(text):
         raise SimulationError(f"start step {text!r} is not a number") from None
 
 
+def supplied_cells(netlist):
+    """The subcircuits that signoff's netlist defines, in lower case."""
+    try:
+        return {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+    except OSError as error:
+        raise SimulationError(f"signoff's netlist {netlist} can't be read: {error}") from None
+
+
 def on_signoff_cells(deck, header, netlist, top_level, options=None):
-    """The deck on signoff's models and cells in place of its own, with extra options."""
+    """The deck on signoff's models and cells in place of its own, with extra options.
+
+    A configuration that lists only the drawn blocks supplies only those, so the
+    deck keeps its copies of the others, from the project's cells folder."""
     if deck.count(TOP_INCLUDE) != 1:
         raise SimulationError(f"the deck must include the top level once as '{TOP_INCLUDE}'")
     includes = f".include {header}\n.include {netlist}\n.include {top_level}"
     if options:
         includes += f"\n.options {options}"
-    return BLOCK_INCLUDE.sub("", deck).replace(TOP_INCLUDE, includes)
+    supplied = supplied_cells(netlist) if BLOCK_INCLUDE.search(deck) else set()
+
+    def own_copy(match):
+        return "" if match[1].lower() in supplied else f".include {ROOT / 'cells' / match[1]}.spice\n"
+
+    return BLOCK_INCLUDE.sub(own_copy, deck).replace(TOP_INCLUDE, includes)
 
 
 def deck_for_step(deck, header, netlist, top_level, step, options=None):

@@ -211,6 +211,20 @@ def test_run_started_from_settled_transient(tmp_path):
     assert (tmp_path / "started_nodesets.spice").read_text().startswith(".nodeset v(supply)=3\n.nodeset v(vout)=1.0")
 
 
+# A Newton that fails ends the deck: no stepping and no transient start after it
+def test_newton_start_has_no_fallback(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "floating.sp"
+    deck.write_text("floating node\nv1 a 0 1\nc1 a b 1p\n.control\n" + ngspice_run.NEWTON_START
+                    + "\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        ngspice_run.run_deck(deck, "floating node")
+    log = (tmp_path / "floating.log").read_text()
+    assert "operating point could not be simulated" in log
+    assert not ngspice_run.NOT_NEWTON.search(log)
+
+
 # A start by optran goes through the KLU steps, then the default solver, then first order
 START_FAILED = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
 

@@ -123,12 +123,30 @@ def test_deck_for_step():
     assert "cells/plavr.spice" not in text
 
 
-def test_deck_drops_its_own_blocks():
-    deck = DECK.replace(".include cells/plavr.spice\n",
-                        ".include cells/plavr.spice\n.include cells/divider.spice\n.include cells/bias.spice\n")
-    text = started_deck.deck_for_step(deck, "/h.spice", "/n.spice", "/t.spice", 1e-6)
-    assert "cells/divider.spice" not in text and "cells/bias.spice" not in text
+BLOCKS_DECK = DECK.replace(".include cells/plavr.spice\n",
+                          ".include cells/plavr.spice\n.include cells/divider.spice\n.include cells/bias.spice\n")
+
+
+def test_deck_drops_its_own_blocks(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt divider a b\n.ends\n.SUBCKT Bias a b\n.ends\n")
+    text = started_deck.deck_for_step(BLOCKS_DECK, "/h.spice", netlist, "/t.spice", 1e-6)
+    assert "divider.spice" not in text and "bias.spice" not in text
     assert text.count(".include /t.spice") == 1
+
+
+# Only the drawn block listed: the deck keeps the others, from the project's cells
+def test_deck_keeps_blocks_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt divider a b\n.ends\n")
+    text = started_deck.deck_for_step(BLOCKS_DECK, "/h.spice", netlist, "/t.spice", 1e-6)
+    assert "divider.spice" not in text
+    assert f".include {ROOT / 'cells' / 'bias.spice'}\n" in text
+
+
+def test_deck_without_the_netlist(tmp_path):
+    with pytest.raises(SimulationError):
+        started_deck.deck_for_step(BLOCKS_DECK, "/h.spice", tmp_path / "missing.spice", "/t.spice", 1e-6)
 
 
 @pytest.mark.parametrize("deck", [DECK.replace(".include cells/plavr.spice\n", ""),
@@ -170,11 +188,19 @@ STALL = ("doAnalyses: TRAN:  Timestep too small; time = 0.0005, timestep = 6.25e
          "xdut.xloops.xcore.x1:npn13g2_nx_vbic-instance q.xdut.xloops.xcore.x1.qnpn13g2\n")
 
 
-def test_deck_for_transient():
-    text = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice", "maxord=1")
-    assert ".include /h.spice\n.include /n.spice\n.include /t.spice\n.options maxord=1" in text
+def enable_netlist(tmp_path):
+    """signoff's netlist of the transient deck's one block"""
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt enable a b\n.ends\n")
+    return netlist
+
+
+def test_deck_for_transient(tmp_path):
+    netlist = enable_netlist(tmp_path)
+    text = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", netlist, "/t.spice", "maxord=1")
+    assert f".include /h.spice\n.include {netlist}\n.include /t.spice\n.options maxord=1" in text
     assert "tran 50n 1m 0 500n" in text and "cells/" not in text
-    plain = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", "/n.spice", "/t.spice")
+    plain = started_deck.deck_for_transient(TRAN_DECK, "/h.spice", netlist, "/t.spice")
     assert "tran 50n 1m 0 500n" in plain and ".options" not in plain
 
 
@@ -193,7 +219,7 @@ def fake_transients(monkeypatch, outcomes):
 def test_stalled_transient_taken_again(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(TRAN_DECK)
     decks = fake_transients(monkeypatch, [(STALL, True), ("settle_us = 75\n", False)])
-    values = started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+    values = started_deck.run(tmp_path / "bench.sp", "h", enable_netlist(tmp_path), tmp_path, "t")
     assert values == {"settle_us": 75.0}
     assert ".options" not in decks[0] and ".options maxord=1" in decks[1]
     assert (tmp_path / "bench.stalled1.log").read_text() == STALL
@@ -203,13 +229,13 @@ def test_transient_stalled_every_way(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(TRAN_DECK)
     fake_transients(monkeypatch, [(STALL, True)] * len(started_deck.TRANSIENT_OPTIONS))
     with pytest.raises(SimulationError, match="every"):
-        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+        started_deck.run(tmp_path / "bench.sp", "h", enable_netlist(tmp_path), tmp_path, "t")
 
 
 def test_transient_taken_on_the_default_solver_last(tmp_path, monkeypatch):
     (tmp_path / "bench.sp").write_text(TRAN_DECK)
     decks = fake_transients(monkeypatch, [(STALL, True), (STALL, True), ("settle_us = 75\n", False)])
-    assert started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t") == {"settle_us": 75.0}
+    assert started_deck.run(tmp_path / "bench.sp", "h", enable_netlist(tmp_path), tmp_path, "t") == {"settle_us": 75.0}
     assert ".options maxord=1" in decks[1] and ".options sparse" in decks[2]
 
 
@@ -220,5 +246,5 @@ def test_other_failure_not_taken_again(tmp_path, monkeypatch, deck, error, answe
     (tmp_path / "bench.sp").write_text(deck)
     decks = fake_runs(monkeypatch, [(error, True), (answer, False)])
     with pytest.raises(SimulationError):
-        started_deck.run(tmp_path / "bench.sp", "h", "n", tmp_path, "t")
+        started_deck.run(tmp_path / "bench.sp", "h", enable_netlist(tmp_path), tmp_path, "t")
     assert len(decks) == 1
