@@ -25,24 +25,23 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 set num_threads=1
 * Take every operating point from a 3 ms start-up transient from zero with
 * the supplies at their DC values, because Newton from zero finds the core's
-* zero-current state. Each later analysis repeats the same transient. Keep
-* the 1.1 us step: at 1 us one loop run and the tt drift run, and at 5 and
-* 10 us or with a supply ramp other runs, stalled the npn13G2 self-heating
-* limiter with NaN.
+* zero-current state. Each later analysis repeats the same transient, so no
+* op of its own comes first: keepopinfo writes the first ac's operating
+* point to the plot op1, which the check reads. Keep the 1.1 us step: at
+* 1 us one loop run and the tt drift run, and at 5 and 10 us or with a
+* supply ramp other runs, stalled the npn13G2 self-heating limiter with NaN.
+option keepopinfo
 optran 0 0 0 1.1u 3m 0
 
 save v(vout) v(vio) v(xdut.xloops.vref)
-* stop at once when the start misses the running state
-let vref_v = 0
-op
-let vref_v = v(xdut.xloops.vref)
+ac dec 20 1 1meg
+* stop when the start missed the running state
+let vref_v = op1.v(xdut.xloops.vref)
 print vref_v
 if vref_v < 0.6
   echo "Error: bandgap core not running"
   quit 1
 end
-
-ac dec 20 1 1meg
 let rejection_db = -db(v(vout) / v(vio))
 wrdata psrr_db.txt rejection_db
 meas ac dc_db find rejection_db at=1

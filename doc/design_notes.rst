@@ -673,8 +673,14 @@ Planted pass-gate pull-up fault not caught
    With the buffer's power-down pull-up on pgate left out, the power-down
    bench gave the same supply current, output and pgood level to three
    digits at every corner in the clean-clone CI run, so within 5.5 ms of en
-   low something else holds the pass device off. The fault stays in and is
-   listed in ``signoff/pending``; a second planted fault, the output
+   low something else holds the pass device off. A ``signoff sim`` of the
+   power-down bench at tt on a patched copy, with pgate, buf and ea
+   written out, shows what: at en low ea goes to vio and the follower
+   turns off, while the bias still flows from the running core, so the
+   buffer's 6 uA pull-up mirror takes pgate to 3.300 V within 10 us;
+   once the core has stopped, buf rises only to 2.97 V and the mirror's
+   leakage keeps pgate at 3.299 V for the 5.5 ms. The fault stays in and
+   is listed in ``signoff/pending``; a second planted fault, the output
    discharge left out, fails the power-down output row (1.13 V after 5 ms
    at tt, ``signoff sim`` on a patched copy).
 
@@ -682,7 +688,24 @@ Newton start that never ended
    With the planted short-channel fold fault, the psrr run at tt and
    10 mOhm stayed in its start by Newton from the settled transient for
    the whole 30 minutes that signoff allows a run, in the clean-clone CI
-   run; the other five runs of that fault ended. Not mended: the Newton
-   deck's fallback, a 1 ns transient start, needs a bound by count, or the
-   deck must stop where Newton fails. The fault is listed in
-   ``signoff/pending``.
+   run. Rerun at tt on a patched copy: the settled transient ends at
+   1.054 V, Newton meets a singular matrix, and the deck's fallback, a
+   1 ns transient start (``optran 1 0 0 1n 1n 0``), hits NaN in the
+   npn13G2 self-heating limiter and did not end within 4 minutes. The
+   Newton deck now starts with ``optran 1 0 0 0 0 0``, which leaves the
+   transient start out: the same deck ended in seconds with "The
+   operating point could not be simulated", and the run went on to the
+   transient starts. A pytest test runs a deck with a floating node on
+   this start and checks that no stepping or transient start follows.
+
+Drawn core's loop bench on the solver's own start
+   The drawn core's configuration ran the loop deck through signoff's own
+   transient start. On KLU, which both configurations now use, four of
+   its six runs stopped with "Transient op failed, timestep too small"
+   (ss_cold and more) in the landing CI run. It now runs the regulator's
+   started bench (settling transient, Newton, then the retaken transient
+   starts); the bench keeps the deck's own copies of the blocks that
+   signoff's netlist does not hold, as this configuration lists only the
+   core. ``signoff sim signoff/bandgap_core.toml bgloop`` then met
+   core_loop_extracted at ss_cold with 65.4 deg at no load and 67.0 deg at
+   10 mA.

@@ -237,17 +237,36 @@ def nodesets(vectors):
     return "\n".join(lines) + "\n"
 
 
+# The first analysis after the start, and where its operating point is read:
+# an op leaves it in the current plot; an ac writes it to the plot op1 only
+# with keepopinfo, which lets a deck skip the op and its second start
+FIRST_ANALYSIS = re.compile(r"^\s*(op|ac|dc|tran|noise|tf|pz|sens|disto)\b", re.IGNORECASE)
+KEEPOPINFO = re.compile(r"(?mi)^\s*\.?options?\b.*\bkeepopinfo\b")
+
+
 def newton_deck(deck, start, nodeset_file, vout):
     """The started deck with its start by Newton from the nodesets, checked against the transient's vout."""
     head, tail = deck.split(start)
     control = head.rfind(".control")
     lines = tail.split("\n")
     for index, line in enumerate(lines):
-        if line.strip() == "op":
-            lines[index + 1:index + 1] = [f"if abs(v(vout) - {vout:.12g}) > {SETTLED_VOUT:g}",
-                                          '  echo "Error: the operating point left the settled transient"',
-                                          "end"]
-            break
+        match = FIRST_ANALYSIS.match(line)
+        if not match:
+            continue
+        analysis = match[1].lower()
+        if analysis == "op":
+            level = "v(vout)"
+        elif analysis == "ac" and KEEPOPINFO.search(head + "\n".join(lines[:index])):
+            level = "op1.v(vout)"
+        else:
+            raise SimulationError("the deck's first analysis after its start must be an op, "
+                                  "or an ac after 'option keepopinfo'")
+        lines[index + 1:index + 1] = [f"if abs({level} - {vout:.12g}) > {SETTLED_VOUT:g}",
+                                      '  echo "Error: the operating point left the settled transient"',
+                                      "end"]
+        break
+    else:
+        raise SimulationError("the deck has no op or ac after its start to check")
     return (head[:control] + f".options sparse\n.include {nodeset_file}\n" + head[control:] + NEWTON_START
             + "\n".join(lines))
 
@@ -263,6 +282,8 @@ def settled_start(deck, start, stop, folder, name, run_transient, run_newton):
     transient = settling_deck(deck, start, stop, raw_name)
     if transient is None:
         return None
+    # A deck without an operating point to check fails here, not in the fallback below
+    newton_deck(deck, start, "nodesets", 0.0)
     try:
         vectors = run_transient(transient, raw_name)
         nodeset_file = folder / f"{name}_nodesets.spice"

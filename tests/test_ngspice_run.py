@@ -1,4 +1,5 @@
 """ngspice runner and raw-file reader on decks with known answers"""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -184,6 +185,35 @@ def test_newton_deck():
     assert text.index("Error: the operating point left") < text.index("write started.raw")
 
 
+# A deck whose first ac reads its operating point from keepopinfo's plot
+AC_STARTED = ("vsupply supply 0 dc {vdd} ac 1\nr1 supply vout 1k\nr2 vout 0 1k\nc1 vout 0 1n\n"
+              ".control\nsave v(vout)\noption keepopinfo\n{start}\nac dec 2 1 1k\nlet level = op1.v(vout)\n"
+              "print level\nac dec 2 1 1k\n.endc")
+
+
+def test_newton_deck_after_ac():
+    text = ngspice_run.newton_deck(AC_STARTED, "{start}", "/run/x_nodesets.spice", 1.2)
+    assert "ac dec 2 1 1k\nif abs(op1.v(vout) - 1.2) > 0.005\n" in text
+    assert text.count("if abs(") == 1
+
+
+@pytest.mark.parametrize("deck", [AC_STARTED.replace("option keepopinfo\n", ""),
+                                  AC_STARTED.replace("option keepopinfo\n{start}\n", "{start}\noption keepopinfo\n")
+                                  .replace("ac dec 2 1 1k\nlet", "tran 1u 1m\nlet"),
+                                  STARTED.replace("\nop\n", "\nprint v(vout)\n")])
+def test_newton_deck_without_a_level_to_check(deck):
+    with pytest.raises(SimulationError):
+        ngspice_run.newton_deck(deck, "{start}", "/run/x_nodesets.spice", 1.2)
+
+
+def test_settled_start_refuses_a_deck_without_a_level(tmp_path):
+    def settled(text, raw_name):
+        return {"time": np.array([0.0, 1.0]), "v(vout)": np.array([0.0, 1.0])}
+    with pytest.raises(SimulationError):
+        ngspice_run.settled_start(STARTED.replace("\nop\n", "\nprint v(vout)\n"), "{start}", 3e-3, tmp_path, "x",
+                                  settled, None)
+
+
 def test_settled_start_falls_back(tmp_path):
     def failing(text, raw_name):
         raise SimulationError("stalled")
@@ -209,6 +239,15 @@ def test_run_started_from_settled_transient(tmp_path):
     assert "Transient op started" not in log
     assert vectors["v(vout)"][0] == pytest.approx(1.0, rel=1e-6)
     assert (tmp_path / "started_nodesets.spice").read_text().startswith(".nodeset v(supply)=3\n.nodeset v(vout)=1.0")
+
+
+def test_run_started_ac_from_settled_transient(tmp_path):
+    simulator = stand_in_simulator(tmp_path, vdd=3, cells="* no cells\n")
+    log, _ = simulator.run_started("acstart", "started ac divider", AC_STARTED, start_time=1e-4)
+    text = (tmp_path / "acstart.sp").read_text()
+    assert ngspice_run.NEWTON_START in text and "if abs(op1.v(vout) - 1" in text
+    assert "Transient op started" not in log
+    assert re.search(r"level = 1\.(4999|5000)", log)
 
 
 # A Newton that fails ends the deck: no stepping and no transient start after it
