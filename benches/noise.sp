@@ -27,26 +27,26 @@ xdut vio vout 0 trim0 trim1 trim2 trim3 en pgood plavr
 
 .control
 set num_threads=1
-* Take every operating point from a 3 ms start-up transient from zero with
+* Take the operating point from a 3 ms start-up transient from zero with
 * the supplies at their DC values, because Newton from zero finds the core's
-* zero-current state. Each later analysis repeats the same transient. Keep
-* the 1.1 us step: at 1 us one loop run and the tt drift run, and at 5 and
-* 10 us or with a supply ramp other runs, stalled the npn13G2 self-heating
-* limiter with NaN.
+* zero-current state. No op of its own comes first, which would repeat the
+* transient: keepopinfo writes the noise analysis's operating point to the
+* plot op1, which the check reads. Keep the 1.1 us step: at 1 us one loop
+* run and the tt drift run, and at 5 and 10 us or with a supply ramp other
+* runs, stalled the npn13G2 self-heating limiter with NaN.
+option keepopinfo
 optran 0 0 0 1.1u 3m 0
 
-* stop at once when the start misses the running state
-let vref_v = 0
-op
-let vref_v = v(xdut.xloops.vref)
+* integrated over the sweep range
+noise v(vout) vsupply dec 20 10 100k
+
+* stop when the start missed the running state
+let vref_v = op1.v(xdut.xloops.vref)
 print vref_v
 if vref_v < 0.6
   echo "Error: bandgap core not running"
   quit 1
 end
-
-* integrated over the sweep range
-noise v(vout) vsupply dec 20 10 100k
 wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

@@ -266,11 +266,14 @@ class BlockRuns:
             regulator_circuit(self.bench_text, esr),
             ".control",
             "set num_threads=1",
+            # The ac writes the operating point it starts from to op1, so a
+            # transient start runs once, not once more for an op of its own
+            "option keepopinfo",
             "{start}",
-            "op",
-            f"write {name}_op.raw {probes}",
             AC_SWEEP,
             f"write {name}.raw v(vout) v(vio)",
+            "setplot op1",
+            f"write {name}_op.raw {probes}",
             ".endc",
         ])
         op, vectors = run_with_op(self.simulator, name, title, body, started=True)

@@ -238,8 +238,8 @@ def nodesets(vectors):
 
 
 # The first analysis after the start, and where its operating point is read:
-# an op leaves it in the current plot; an ac writes it to the plot op1 only
-# with keepopinfo, which lets a deck skip the op and its second start
+# an op leaves it in the current plot; an ac or noise writes it to the plot
+# op1 only with keepopinfo, which lets a deck skip the op and its second start
 FIRST_ANALYSIS = re.compile(r"^\s*(op|ac|dc|tran|noise|tf|pz|sens|disto)\b", re.IGNORECASE)
 KEEPOPINFO = re.compile(r"(?mi)^\s*\.?options?\b.*\bkeepopinfo\b")
 
@@ -256,11 +256,11 @@ def newton_deck(deck, start, nodeset_file, vout):
         analysis = match[1].lower()
         if analysis == "op":
             level = "v(vout)"
-        elif analysis == "ac" and KEEPOPINFO.search(head + "\n".join(lines[:index])):
+        elif analysis in ("ac", "noise") and KEEPOPINFO.search(head + "\n".join(lines[:index])):
             level = "op1.v(vout)"
         else:
             raise SimulationError("the deck's first analysis after its start must be an op, "
-                                  "or an ac after 'option keepopinfo'")
+                                  "or an ac or noise after 'option keepopinfo'")
         lines[index + 1:index + 1] = [f"if abs({level} - {vout:.12g}) > {SETTLED_VOUT:g}",
                                       '  echo "Error: the operating point left the settled transient"',
                                       "end"]

@@ -191,9 +191,11 @@ AC_STARTED = ("vsupply supply 0 dc {vdd} ac 1\nr1 supply vout 1k\nr2 vout 0 1k\n
               "print level\nac dec 2 1 1k\n.endc")
 
 
-def test_newton_deck_after_ac():
-    text = ngspice_run.newton_deck(AC_STARTED, "{start}", "/run/x_nodesets.spice", 1.2)
-    assert "ac dec 2 1 1k\nif abs(op1.v(vout) - 1.2) > 0.005\n" in text
+@pytest.mark.parametrize("analysis", ["ac dec 2 1 1k", "noise v(vout) vsupply dec 2 1 1k"])
+def test_newton_deck_after_ac(analysis):
+    deck = AC_STARTED.replace("{start}\nac dec 2 1 1k", "{start}\n" + analysis)
+    text = ngspice_run.newton_deck(deck, "{start}", "/run/x_nodesets.spice", 1.2)
+    assert analysis + "\nif abs(op1.v(vout) - 1.2) > 0.005\n" in text
     assert text.count("if abs(") == 1
 
 
