@@ -679,8 +679,12 @@ Planted pass-gate pull-up fault not caught
    turns off, while the bias still flows from the running core, so the
    buffer's 6 uA pull-up mirror takes pgate to 3.300 V within 10 us;
    once the core has stopped, buf rises only to 2.97 V and the mirror's
-   leakage keeps pgate at 3.299 V for the 5.5 ms. The fault stays in and
-   is listed in ``signoff/pending``; a second planted fault, the output
+   leakage keeps pgate at 3.299 V for the 5.5 ms. The mode-change bench
+   on the same copy at tt, where the rail ramps with en low, kept vout at
+   70 uV: the pass device's gate-source capacitance and the mirror's
+   leakage carry pgate up with vio. So in this circuit the pull-up only
+   duplicates what holds pgate already, and no row as built can see it
+   missing. The fault stays in and is listed in ``signoff/pending``; a second planted fault, the output
    discharge left out, fails the power-down output row (1.13 V after 5 ms
    at tt, ``signoff sim`` on a patched copy).
 
@@ -709,3 +713,28 @@ Drawn core's loop bench on the solver's own start
    core. ``signoff sim signoff/bandgap_core.toml bgloop`` then met
    core_loop_extracted at ss_cold with 65.4 deg at no load and 67.0 deg at
    10 mA.
+
+Transient starts repeated for every analysis
+   A ``signoff run --only spec`` of the regulator's configuration on a
+   clean worktree took 2808 s, with other simulations sharing the cores
+   for part of it. Summed over the runs, the loop bench took 6334 s, the
+   regulation bench 4193 s, the model 2369 s, the noise 2123 s, the drift
+   1134 s, psrr 1114 s and bgloop 990 s. At ff_hot every loop, bgloop,
+   psrr and noise run and half the ss_cold loop runs fell back on the
+   transient start, and ngspice repeats that 3 ms start for every
+   analysis, so a loop run started three times (op and two ac) and a psrr
+   run twice. The decks now leave their own op out: ``option
+   keepopinfo`` writes the operating point of the first ac or noise
+   analysis to the plot op1, where the bandgap check and the settled
+   start's vout check read it. The ff_hot loop run gave the same
+   73.7637 deg in 275 s instead of 353 s, and at tt the psrr, bgloop and
+   noise figures and all 79 model figures were unchanged. Three things
+   that did not help, each tried on the ff_hot loop deck: Newton from the
+   settled transient also fails on KLU, with itl1=1000, a looser reltol
+   or abstol, or spice3 gmin stepping; the models' inner nodes cannot be
+   given nodesets ("Nodeset on non-existent node"), and ``.ic`` from the
+   settled transient with a 20 to 100 us transient start left the lag
+   network unsettled (34.2 and 83.3 deg against 73.8); a 1 ms transient
+   start gave 74.42 deg and 1.5 ms 73.79 deg, so the 3 ms start stays.
+   A larger largest step in the regulation sweep broke the interpolated
+   output (its samples stopped at 0.83 and 1.86 ms), so that stays too.
