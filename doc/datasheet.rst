@@ -452,8 +452,8 @@ specification bounds only the other side.
    * - Model PSRR against transistors at 100 kHz (dB)
      - 10 mA
      -
-     - 0.43
-     - 0.43 (tt)
+     - 0.38
+     - 0.38 (tt)
      - at most 3
      - model
    * - Load step undershoot (mV)
@@ -534,7 +534,7 @@ every trim code, the reference drift, the amplifier offset and the noise
 densities from block runs at that corner, and the output at no load from a
 second run of the whole regulator. It predicts the supply rejection, the
 output error after the trim and the output noise. Its rejection at 100 kHz
-lies within 0.43 dB of the transistors at every corner (row model_psrr).
+lies within 0.38 dB of the transistors at every corner (row model_psrr).
 
 The output error after a 27 C trim, in percent of 1.2 V, from -40 to 85 C,
 2.7 to 3.6 V and 0 to 10 mA (model). The mismatch terms are three sigma of
@@ -551,10 +551,8 @@ term. The regulation bench's transistor figure is 0.874% worst over eight
 mismatch samples at tt (CI). That bench reads the 18 points of each code
 from one transient a temperature that steps the supply and the load
 through them, each held 1 ms (the first 2 ms) and read as the mean of its
-last 50 us, settled to 0.5 mV, as the trim readings are. The tt and
-ff_hot columns below come from the clean-clone CI run, the ss_cold column
-from ``signoff sim signoff/plavr.toml model --corner ss_cold`` after the
-fix of a block deck that stopped there in that run.
+last 50 us, settled to 0.5 mV, as the trim readings are. The columns
+below come from the model bench of the clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -605,8 +603,9 @@ fix of a block deck that stopped there in that run.
      - 0.78
 
 The output noise from 10 Hz to 100 kHz at 10 mA, in uVrms, with the share of
-each block (model). The noise bench gives 354, 380 and 335 uVrms on the
-transistors (CI). Nearly all of it is flicker noise of the core's PMOS mirror
+each block (model, from the model bench of the clean-clone CI run). The
+noise bench of the same run gives 353, 379 and 336 uVrms on the
+transistors. Nearly all of it is flicker noise of the core's PMOS mirror
 below the 8.8 kHz corner of the reference filter, so the filter cannot
 remove it.
 
@@ -618,13 +617,13 @@ remove it.
      - ss_cold
      - ff_hot
    * - bandgap_core
-     - 325
-     - 362
+     - 326
+     - 363
      - 295
    * - bandgap_amp
-     - 128
-     - 106
-     - 150
+     - 130
+     - 112
+     - 152
    * - error_amp
      - 40
      - 36
@@ -638,9 +637,9 @@ remove it.
      - 21
      - 18
    * - Total
-     - 354
-     - 380
-     - 335
+     - 355
+     - 383
+     - 337
 
 Area
 ----

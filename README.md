@@ -52,9 +52,7 @@ clean-clone CI run (`.ci/run`, which runs `signoff run` on
 worst over the corners and the bench parameters, with where it occurs, and
 the worst at tt. The model rows come from the model bench `model`, which CI
 runs at every corner: a Python model whose parameters come from block runs
-at the same corner. In that CI run the model bench stopped at ss_cold on a
-block deck's solver; its ss_cold figures come from `signoff sim
-signoff/plavr.toml model --corner ss_cold` after the fix (design notes). The short-circuit rows (`make short`) and the line step
+at the same corner. The short-circuit rows (`make short`) and the line step
 (`make curves`) run outside CI and were not rerun since the power-down mode
 went in.
 
@@ -74,7 +72,7 @@ went in.
 | PSRR at DC, 10 mA (psrr.dc_db) | at least 50 dB | 56.6 dB | ss_cold, 10 mOhm | 71.9 dB | met |
 | PSRR at 100 kHz, 10 mA (psrr.f100k_db) | at least 25 dB (stretch 32 dB) | 46.5 dB | ss_cold, 10 mOhm | 48.3 dB | met |
 | PSRR at 100 kHz, model (model.model_psrr_100k_db) | at least 25 dB | 46.7 dB | ss_cold, 10 mOhm | 47.9 dB | met (model) |
-| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | 0.43 dB | tt | 0.43 dB | met |
+| Model against transistors at 100 kHz (model.psrr_error_db) | at most 3 dB | 0.38 dB | tt | 0.38 dB | met |
 | Load step undershoot (loadstep.undershoot_mv) | at most 100 mV | 18.4 mV | ff_hot, 10 mOhm | 13.5 mV | met |
 | Line step deviation (linestep.deviation_mv, `make curves`) | reported | | | 4.77 mV before the power-down mode | reported |
 | Reference drift, box method (drift.tc_ppm) | at most 80 ppm/C | 6.2 ppm/C | tt | 6.2 ppm/C | met |
@@ -82,7 +80,7 @@ went in.
 | Output noise at 10 mA, model (model.model_noise_uvrms) | at most 150 uV (stretch) | 383 uV | ss_cold | 355 uV | stretch, missed (model) |
 | Settled current into a shorted output (`make short`) | 20 to 60 mA | 41.7 to 47.2 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | met |
 | Peak current into a shorted output (`make short`) | reported | 60.2 to 77.9 mA before the power-down mode | ff, 2.7 and 3.6 V, 85 C | | reported |
-| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.4 deg | ss_cold, no load, from the same deck in the regulator's run | | met before; the core's own configuration was not rerun |
+| Bandgap loop through the extracted core (core_loop_extracted) | at least 50 deg | 65.4 deg | ss_cold, no load | 69.2 deg | met |
 | Area of the drawn core (bandgap_core.area_um2) | reported | 9732 um2 (138.6 x 70.2 um) | | | reported |
 | Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | 0.235 uA | ff_hot | 0.10 uA | met |
 | Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | 4.2 mV | ff_hot | 1.1 mV | met |
@@ -101,9 +99,10 @@ went in.
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
 scripts find no LU.b or wide-line spacing violation in it. The core's own
-configuration (`signoff/bandgap_core.toml`) lists only the drawn core, and
-its bench deck includes the undrawn blocks' schematics itself, so the row
-core_loop_extracted is judged on the extracted core.
+configuration (`signoff/bandgap_core.toml`) lists only the drawn core and
+runs the regulator's bandgap loop bench, which keeps the deck's own copies
+of the undrawn blocks' schematics, so the row core_loop_extracted is judged
+on the extracted core.
 
 The shorted output (`make short`, results in `doc/shorted_output.rst`) and
 the corner crossings (`make crossings`, results in
@@ -112,10 +111,9 @@ circuit before the power-down mode and have not been rerun on it.
 
 The rows that are not met yet, and the parts not built yet, are listed in
 `signoff/pending` with their measured figure and the reason. Every row of
-the table above was met in the last full CI run but the model rows at
-ss_cold, whose block deck stopped on the solver there (since mended, see
-the design notes); the list holds one planted fault that no row catches
-and one whose run did not finish. The datasheet is
+the table above was met in the last full CI run; the list holds one planted
+fault that no row catches, because in this circuit other devices already
+hold the pass gate where the left-out pull-up would. The datasheet is
 in `doc/datasheet.rst`, the review of the plan in `doc/design_review.rst` and
 the failures met during the design in `doc/design_notes.rst`.
 
@@ -153,12 +151,13 @@ CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
 present, and runs `make test`. Before the power-down mode, `.ci/run` took
 1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. With the
 power-down benches, the last full clean-clone CI run on this machine took
-71 minutes on 8 cores, more than twice the 30 minutes aimed at: 2455 s for
-the spec rows, where the loop bench's 24 runs at ss_cold and ff_hot each
-start three times by `optran` (about 4 minutes a run) because Newton from a
-settled transient does not converge there, and 1802 s for the faults, most
-of it one fault run that did not finish within its 30 minutes. That run
-stopped before the core's own configuration.
+3036 s (51 minutes) on 8 cores, against the 30 minutes aimed at: 1912 s for
+the regulator's spec rows, 869 s for its four planted faults and 238 s for
+the core's own loop row. Most of the spec time goes to the runs at ff_hot
+and half of those at ss_cold whose operating point Newton cannot reach
+from a settled transient, so that they take a 3 ms transient start at
+0.1 us steps once for each analysis (design notes, "Transient starts
+repeated for every analysis").
 
 ## Layout of the repository
 
