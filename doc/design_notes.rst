@@ -684,9 +684,11 @@ Planted pass-gate pull-up fault not caught
    70 uV: the pass device's gate-source capacitance and the mirror's
    leakage carry pgate up with vio. So in this circuit the pull-up only
    duplicates what holds pgate already, and no row as built can see it
-   missing. The fault stays in and is listed in ``signoff/pending``; a second planted fault, the output
-   discharge left out, fails the power-down output row (1.13 V after 5 ms
-   at tt, ``signoff sim`` on a patched copy).
+   missing. The fault stays in and is listed in ``signoff/pending``; a
+   second planted fault, the output discharge left out, fails the
+   power-down output row (1.13 V after 5 ms at tt, ``signoff sim`` on a
+   patched copy; 1.09 to 1.15 V at the three corners in the clean-clone CI
+   run).
 
 Newton start that never ended
    With the planted short-channel fold fault, the psrr run at tt and
@@ -700,7 +702,9 @@ Newton start that never ended
    transient start out: the same deck ended in seconds with "The
    operating point could not be simulated", and the run went on to the
    transient starts. A pytest test runs a deck with a floating node on
-   this start and checks that no stepping or transient start follows.
+   this start and checks that no stepping or transient start follows. In
+   the next clean-clone CI run the fault was caught at every corner
+   (psrr_dc 41.9 to 47.0 dB), and the four planted faults took 869 s.
 
 Drawn core's loop bench on the solver's own start
    The drawn core's configuration ran the loop deck through signoff's own
