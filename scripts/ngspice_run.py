@@ -244,29 +244,31 @@ FIRST_ANALYSIS = re.compile(r"^\s*(op|ac|dc|tran|noise|tf|pz|sens|disto)\b", re.
 KEEPOPINFO = re.compile(r"(?mi)^\s*\.?options?\b.*\bkeepopinfo\b")
 
 
-def newton_deck(deck, start, nodeset_file, vout):
-    """The started deck with its start by Newton from the nodesets, checked against the transient's vout."""
-    head, tail = deck.split(start)
-    control = head.rfind(".control")
-    lines = tail.split("\n")
+def level_check(head, lines):
+    """Index of the first analysis among the lines after the start, and the vector of vout that it leaves."""
     for index, line in enumerate(lines):
         match = FIRST_ANALYSIS.match(line)
         if not match:
             continue
         analysis = match[1].lower()
         if analysis == "op":
-            level = "v(vout)"
-        elif analysis in ("ac", "noise") and KEEPOPINFO.search(head + "\n".join(lines[:index])):
-            level = "op1.v(vout)"
-        else:
-            raise SimulationError("the deck's first analysis after its start must be an op, "
-                                  "or an ac or noise after 'option keepopinfo'")
-        lines[index + 1:index + 1] = [f"if abs({level} - {vout:.12g}) > {SETTLED_VOUT:g}",
-                                      '  echo "Error: the operating point left the settled transient"',
-                                      "end"]
-        break
-    else:
-        raise SimulationError("the deck has no op or ac after its start to check")
+            return index, "v(vout)"
+        if analysis in ("ac", "noise") and KEEPOPINFO.search(head + "\n".join(lines[:index])):
+            return index, "op1.v(vout)"
+        raise SimulationError("the deck's first analysis after its start must be an op, "
+                              "or an ac or noise after 'option keepopinfo'")
+    raise SimulationError("the deck has no op, ac or noise after its start to check")
+
+
+def newton_deck(deck, start, nodeset_file, vout):
+    """The started deck with its start by Newton from the nodesets, checked against the transient's vout."""
+    head, tail = deck.split(start)
+    control = head.rfind(".control")
+    lines = tail.split("\n")
+    index, level = level_check(head, lines)
+    lines[index + 1:index + 1] = [f"if abs({level} - {vout:.12g}) > {SETTLED_VOUT:g}",
+                                  '  echo "Error: the operating point left the settled transient"',
+                                  "end"]
     return (head[:control] + f".options sparse\n.include {nodeset_file}\n" + head[control:] + NEWTON_START
             + "\n".join(lines))
 
@@ -283,7 +285,8 @@ def settled_start(deck, start, stop, folder, name, run_transient, run_newton):
     if transient is None:
         return None
     # A deck without an operating point to check fails here, not in the fallback below
-    newton_deck(deck, start, "nodesets", 0.0)
+    head, tail = deck.split(start)
+    level_check(head, tail.split("\n"))
     try:
         vectors = run_transient(transient, raw_name)
         nodeset_file = folder / f"{name}_nodesets.spice"
