@@ -605,7 +605,7 @@ below come from the model bench of the clean-clone CI run.
 The output noise from 10 Hz to 100 kHz at 10 mA, in uVrms, with the share of
 each block (model, from the model bench of the clean-clone CI run). The
 noise bench of the same run gives 353, 379 and 336 uVrms on the
-transistors. Nearly all of it is flicker noise of the core's PMOS mirror
+transistors (schematics with the extracted core). Nearly all of it is flicker noise of the core's PMOS mirror
 below the 8.8 kHz corner of the reference filter, so the filter cannot
 remove it.
 
