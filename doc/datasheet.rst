@@ -66,8 +66,8 @@ Block diagram
        code 8
    * - enable
      - vio
-     - en input with fixed thresholds, the clamped rail vhi, the switch
-       drives for power-down and the output discharge
+     - en input stage on the clamped rail vhi, the switch drives for
+       power-down and the output discharge
    * - power_good
      - vhi
      - compares fb with VREF, releases pgood after the start-up, with
@@ -99,13 +99,15 @@ Pins
      - input
      - enable, high to regulate. Accepts 0 V to vio, reads low below 0.5 V
        and high above 1.2 V, so a 1.8 V or a vio-level driver can control
-       it. It has no internal pull, so drive it
+       it. Drive it with a fast edge, for example from logic. It has no
+       internal pull, so drive it
    * - pgood
      - output
      - open-drain, pulled low in power-down, during a start-up or wake-up
        and while vout is below about 0.93 of its final value; released
        once the start-up has ended and vout is above about 0.97 of final.
-       Sinks at least 100 uA at 0.3 V. Pull it up to vio or lower
+       Sinks at least 100 uA at 0.3 V. Valid only while vio is within 2.7
+       to 3.6 V. Pull it up to vio, or qualify it with vio
 
 Drive the trim pins from logic in the vout domain. The code is static in
 normal operation and changes only while you trim the part.
@@ -196,12 +198,21 @@ Power-down and wake-up
 ----------------------
 
 Drive en high to regulate and low to turn the regulator off. en reads low
-below 0.5 V and high above 1.2 V at every corner, with at least 0.15 V of
-hysteresis, and the thresholds are fixed voltages, not fractions of vio,
-because en reaches the input stage through an sg13_hv NMOS whose gate sits
-on a clamped rail (vhi). The input is filtered to about 4 us, so pulses on
+below 0.5 V and high above 1.2 V at every corner. It reaches the input
+stage through an sg13_hv NMOS whose gate sits on a clamped rail (vhi), so
+en may swing up to vio. The input is filtered to about 4 us, so pulses on
 en shorter than that are ignored. en has no internal pull, so never leave
 it open.
+
+The en thresholds in the table below are read on the first rise of en
+after power-up, on the stated ramp. Once the regulator has run and en has
+gone low, the rising threshold lies higher and rises with vio, and it
+stays below 1.2 V. The table's hysteresis is read on that ramp too, and
+most of it is the lag of the input filter and the inverters behind it. It
+is not a property of the input. On the first enable after power-up a
+slowly ramped en has almost no hysteresis, so the 0.15 V limit fails
+there. Drive en with an edge faster than the stated ramp, for example from
+logic.
 
 With en low the start-up reference string is opened, the error amplifier
 output and the pass gate are pulled to vio, an sg13_hv NMOS of about
@@ -221,9 +232,15 @@ pgood is an open-drain sg13_hv NMOS. It is released only after a start-up
 or wake-up has released its preset and vout is above about 0.97 of its
 final value (fb against 0.97 x VREF), and it is pulled low again when vout
 falls below about 0.93 of final, in power-down and while the core current
-is absent. Pull it up to vio or to a lower rail.
+is absent.
 
-The limits below hold at every corner and are project rows that CI runs.
+pgood is valid only while vio is within 2.7 to 3.6 V. Its pull-down is
+driven from the clamped rail vhi, so while vio is low nothing drives it and
+it follows its pull-up. Pulled up to a rail that is up while vio is low, it
+reads high with vout at 0 V. Pull it up to vio, or qualify it with vio.
+
+The limits below hold at every corner under the conditions given, and are
+project rows that CI runs.
 The worst figures over the corners and the typical ones at tt come from
 the clean-clone CI run of this tree (``signoff run signoff/plavr.toml``),
 with the extracted core.
@@ -252,7 +269,7 @@ with the extracted core.
      - 28 mV (ff_hot)
      - at most 0.3 V
    * - en rising threshold
-     - 3.2 mV/us ramp, vio 2.7 and 3.6 V
+     - first rise after power-up, 3.2 mV/us ramp, vio 2.7 and 3.6 V
      - 0.79 to 0.83 V
      - 0.73 to 0.90 V
      - 0.5 to 1.2 V
@@ -762,7 +779,8 @@ Output short
    2.38 V or less. No sg13_hv gate-source voltage passes 2.54 V and no
    terminal pair passes the 3.6 V rail. After the short vout is back within
    2% in 50 to 68 us and peaks at 1.207 V (``make short``, results in
-   ``doc/shorted_output.rst``).
+   ``doc/shorted_output.rst``). These figures come from runs at ff, 85 C,
+   2.7 and 3.6 V, made before the power-down mode.
 
 Slow tail after steps
    After a start-up, and after a line or load step, vout carries a tail of a

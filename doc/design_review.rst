@@ -320,3 +320,10 @@ regulator's benches (F1 to F3). The rows named below are project rows of
      - Covered by a run rather than a change.
      - Rows wakeup_settle and wakeup_peak with en low for 100 us at 0 and
        10 mA.
+   * - F6
+     - After power-down the en rising threshold is higher and rises with
+       vio. A slow en ramp sees almost no hysteresis. pgood is not driven
+       while vio is low.
+     - Serious
+     - Stated in the datasheet as conditions of use.
+     - No row.

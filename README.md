@@ -37,8 +37,8 @@ open-drain power-good pin says when the output is in regulation.
 | vout | output | regulated 1.2 V, 0 to 10 mA, 1 uF external |
 | vss | ground | ground and substrate |
 | trim0 to trim3 | input | static trim code at 0 or vout level, code 8 (trim3 high) is the default |
-| en | input | enable, high to regulate, 0 V to vio, low below 0.5 V and high above 1.2 V, no internal pull |
-| pgood | output | open drain, released once the start-up has ended and vout is within 3% of final |
+| en | input | enable, high to regulate, 0 V to vio, low below 0.5 V and high above 1.2 V, no internal pull. Drive it with a fast edge, for example from logic, because a slowly ramped en has almost no hysteresis |
+| pgood | output | open drain, released once the start-up has ended and vout is within 3% of final. Valid only while vio is within 2.7 to 3.6 V, below that it is not driven and follows its pull-up. Pull it up to vio, or qualify it with vio |
 
 ## Results
 
@@ -85,9 +85,9 @@ went in.
 | Supply current with en low (powerdown.ioff_ua, project row) | at most 1 uA | 0.235 uA | ff_hot | 0.10 uA | met |
 | Output 5 ms after en falls, no load (powerdown.vout_off_v, project row) | at most 0.1 V | 4.2 mV | ff_hot | 1.1 mV | met |
 | pgood in power-down, 100 kOhm to vio (powerdown.pgood_off_v, project row) | at most 0.3 V | 28 mV | ff_hot | 25 mV | met |
-| en rising threshold (enable.rise_v, project row) | 0.5 to 1.2 V | 0.73 to 0.90 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.79 to 0.83 V | met |
-| en falling threshold (enable.fall_v, project row) | 0.5 to 1.2 V | 0.51 to 0.67 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.57 to 0.61 V | met |
-| en hysteresis (enable.hysteresis_v, project row) | at least 0.15 V | 0.21 V | ss_cold, 2.7 V | 0.22 V | met |
+| en rising threshold, first rise after power-up, 3.2 mV/us ramp (enable.rise_v, project row) | 0.5 to 1.2 V | 0.73 to 0.90 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.79 to 0.83 V | met |
+| en falling threshold, as above (enable.fall_v, project row) | 0.5 to 1.2 V | 0.51 to 0.67 V | ff_hot 2.7 V to ss_cold 3.6 V | 0.57 to 0.61 V | met |
+| en hysteresis, as above (enable.hysteresis_v, project row) | at least 0.15 V | 0.21 V | ss_cold, 2.7 V | 0.22 V | met on this ramp, fails on a slow one |
 | Wake-up settling to 2% (wakeup.settle_us, project row) | at most 200 us | 113.0 us | ss_cold, 10 mA, from 0 V | 84.3 us | met |
 | Wake-up peak output (wakeup.vout_peak_v, project row) | at most 1.26 V | 1.208 V | ff_hot, no load, from 0 V | 1.201 V | met |
 | Output at the pgood release, wake-up (wakeup.pgood_fraction, project row) | at least 0.95 of final, one release | 0.9665 | ss_cold, no load, from 0 V | 0.9675 | met |
@@ -95,6 +95,13 @@ went in.
 | Settling after en is low from 40 to 60 us of a start-up (modes.settle_us, project row) | at most 200 us | 100.2 us | ss_cold, 10 mA | 79.7 us | met |
 | Largest sg13_hv gate-source voltage (stress.hv_vgs_max_v, project row) | at most 3.0 V | 2.70 V | ff_hot | | met |
 | The same, ss, -40 C, 3.6 V (hv_gate_stress_cold, project row) | at most 3.0 V | 2.92 V | ss, -40 C, 3.6 V | | met |
+
+Once the regulator has run and en has gone low, the en rising threshold
+lies higher than in the table and rises with vio, and it stays below 1.2 V.
+The table's hysteresis is mostly the lag of the input filter and the
+inverters behind it at the stated ramp, so on the first enable after
+power-up a slowly ramped en has almost no hysteresis and the 0.15 V limit
+fails there.
 
 The drawn core gives zero DRC errors in the kit's KLayout deck, an LVS match
 (171 devices, 7 ports) and 378 fF of extracted wiring, and the project's own
