@@ -14,9 +14,9 @@ rtrim3 trim3 vout 10k
 ren en vio 10k
 rpgood pgood vio 100k
 
-* output capacitor and load
+* output capacitor and load, the ESR set by the sweep below
 cout vout esr 1u
-resr esr 0 {esr}
+resr esr 0 0.01
 * resistive load drawing iload at 1.2 V
 rload vout 0 {1.2 / max(iload, 1n)}
 
@@ -42,44 +42,70 @@ option keepopinfo
 optran 0 0 0 1.1u 3m 0
 
 save v(vout) v(xdut.buffer_in) i(v.xdut.vprobe) v(xdut.xloops.vref)
-* voltage injection, then current injection
-alter @v.xdut.vprobe[acmag] = 1
-ac dec 20 0.1 100meg
-* stop when the start missed the running state
-let vref_v = op1.v(xdut.xloops.vref)
-print vref_v
-if vref_v < 0.6
-  echo "Error: bandgap core not running"
-  quit 1
-end
-alter @v.xdut.vprobe[acmag] = 0
-alter @i.xdut.iprobe[acmag] = 1
-ac dec 20 0.1 100meg
 
-* loop gain by Tian's formula
-let v1 = ac1.v(xdut.buffer_in)
-let i1 = ac1.i(v.xdut.vprobe)
-let v2 = ac2.v(xdut.buffer_in)
-let i2 = ac2.i(v.xdut.vprobe)
-let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
+* Sweep the ESR from the one start. It carries no DC current, so every
+* analysis shares the operating point.
+let margins = vector(3)
+let index = 0
+foreach esr 10m 100m 500m
+  alter resr = $esr
 
-* a loop whose low-frequency phase is near +180 deg has positive feedback
-if loop_deg[0] > 90
-  let loop_deg = loop_deg - 360
-end
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + phase_deg
+  * voltage injection, then current injection
+  alter @v.xdut.vprobe[acmag] = 1
+  alter @i.xdut.iprobe[acmag] = 0
+  ac dec 20 0.1 100meg
+  set voltage_plot = $curplot
+  let v1 = v(xdut.buffer_in)
+  let i1 = i(v.xdut.vprobe)
+  alter @v.xdut.vprobe[acmag] = 0
+  alter @i.xdut.iprobe[acmag] = 1
+  ac dec 20 0.1 100meg
 
-* a phase above 0 deg at the crossover (a right-half-plane pole, or a wrap
-* that the shift above missed) leaves no margin to read
-if phase_deg > 0
-  echo "Error: loop phase at the crossover is above 0 deg, so the margin is undecided"
-  quit 1
+  * stop when the start missed the running state
+  if index = 0
+    let vref_v = op1.v(xdut.xloops.vref)
+    print vref_v
+    if vref_v < 0.6
+      echo "Error: bandgap core not running"
+      quit 1
+    end
+  end
+
+  * loop gain by Tian's formula
+  let v1 = {$voltage_plot}.v1
+  let i1 = {$voltage_plot}.i1
+  let v2 = v(xdut.buffer_in)
+  let i2 = i(v.xdut.vprobe)
+  let loop = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+
+  * a loop whose low-frequency phase is near +180 deg has positive feedback
+  if loop_deg[0] > 90
+    let loop_deg = loop_deg - 360
+  end
+  meas ac ugf_hz_esr_$esr when loop_db=0 fall=1
+  meas ac phase_deg_esr_$esr find loop_deg at=ugf_hz_esr_$esr
+
+  * a phase above 0 deg at the crossover (a right-half-plane pole, or a wrap
+  * that the shift above missed) leaves no margin to read
+  if phase_deg_esr_$esr > 0
+    echo "Error: loop phase at the crossover is above 0 deg, so the margin is undecided"
+    quit 1
+  end
+  let pm_deg_esr_$esr = 180 + phase_deg_esr_$esr
+  print pm_deg_esr_$esr
+  let margins[index] = pm_deg_esr_$esr
+  let index = index + 1
+
+  * the datasheet's curve at 0.1 Ohm
+  if index = 2
+    wrdata loop_gain.txt loop_db loop_deg
+  end
 end
+
+* the worst ESR
+let pm_deg = vecmin(margins)
 print pm_deg
-wrdata loop_gain.txt loop_db loop_deg
 .endc
 .end

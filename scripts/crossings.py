@@ -16,7 +16,7 @@ CORNERS = [
 SELECTION = {
     "function": {"iload": [0, 0.01]},
     "startup": {"tramp": [1e-5], "iload": [0, 0.01]},
-    "loop": {"iload": [0, 0.01], "esr": [0.01]},
+    "loop": {"iload": [0, 0.01]},
     "bgloop": {"iload": [0, 0.01]},
     "drift": {},
 }

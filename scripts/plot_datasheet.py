@@ -188,7 +188,7 @@ def plot_psrr_model(model, corner, out):
 def plot_loop(runs, corner, out):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for load, label in ((0, "no load"), (0.001, "1 mA"), (0.01, "10 mA")):
-        path = run_folder(runs("loop"), corner, esr=0.1, iload=load) / "loop_gain.txt"
+        path = run_folder(runs("loop"), corner, iload=load) / "loop_gain.txt"
         frequency, decibels, degrees = read_wrdata(path, 2)
         gain.semilogx(frequency, decibels, label=label)
         phase.semilogx(frequency, degrees, label=label)

@@ -38,10 +38,10 @@ def run_bench(bench, standin, tmp_path, **params):
     return figures, log
 
 
-def two_pole_margin(gain, first, second):
-    """Phase margin of gain / ((1 + jf/first) (1 + jf/second)), by bisection on |T| = 1."""
+def two_pole_margin(gain, first, second, stage=lambda s: 1):
+    """Phase margin of gain / ((1 + jf/first) (1 + jf/second)) stage(j 2 pi f), by bisection on |T| = 1."""
     def loop(frequency):
-        return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+        return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second)) * stage(2j * math.pi * frequency)
     low, high = first, 100 * second
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -90,19 +90,52 @@ def test_startup_fails_outside_window(tmp_path, v_final):
     assert "Error: no release seen" not in log
 
 
-# loop gain with the Tian probe
-@pytest.mark.parametrize("bench,second", [("loop", 1e5), ("bgloop", 3e5)])
-def test_phase_margin(tmp_path, bench, second):
-    figures, _ = run_bench(bench, "standin_loop.spice", tmp_path,
-                           iload=0, esr=0.1, loop_sign=1, vref_level=0.8)
-    margin, crossover = two_pole_margin(1000, 100, second)
+# loop gain with the Tian probe, the regulation loop at three ESR values from one start
+ESR_NAMES = {"10m": 0.01, "100m": 0.1, "500m": 0.5}
+
+
+def esr_stage(kind, esr):
+    """The stand-in's ESR stage: a divider, worst at the lowest ESR (1), or an integrator, worst at the highest (-1)."""
+    capacitance, source = 1e-6, 1.0
+    if kind == 1:
+        return lambda s: (1 + s * capacitance * esr) / (1 + s * capacitance * (source + esr))
+    return lambda s: 1 / (1 + s * capacitance * (source + esr))
+
+
+def test_phase_margin(tmp_path):
+    figures, _ = run_bench("loop", "standin_loop.spice", tmp_path,
+                           iload=0, esr_stage=0, loop_sign=1, vref_level=0.8)
+    margin, crossover = two_pole_margin(1000, 100, 1e5)
+    for name in ESR_NAMES:
+        assert figures[f"pm_deg_esr_{name}"] == pytest.approx(margin, abs=1.0)
+        assert figures[f"ugf_hz_esr_{name}"] == pytest.approx(crossover, rel=0.03)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_bandgap_phase_margin(tmp_path):
+    figures, _ = run_bench("bgloop", "standin_loop.spice", tmp_path,
+                           iload=0, esr_stage=0, loop_sign=1, vref_level=0.8)
+    margin, crossover = two_pole_margin(1000, 100, 3e5)
     assert figures["pm_deg"] == pytest.approx(margin, abs=1.0)
     assert figures["ugf_hz"] == pytest.approx(crossover, rel=0.03)
 
 
+@pytest.mark.parametrize("kind, worst", [(1, "10m"), (-1, "500m")])
+def test_phase_margin_worst_over_esr(tmp_path, kind, worst):
+    figures, _ = run_bench("loop", "standin_loop.spice", tmp_path,
+                           iload=0, esr_stage=kind, loop_sign=1, vref_level=0.8)
+    for name, esr in ESR_NAMES.items():
+        margin, crossover = two_pole_margin(1000, 100, 1e5, esr_stage(kind, esr))
+        assert figures[f"pm_deg_esr_{name}"] == pytest.approx(margin, abs=0.2)
+        assert figures[f"ugf_hz_esr_{name}"] == pytest.approx(crossover, rel=0.01)
+    others = [figures[f"pm_deg_esr_{name}"] for name in ESR_NAMES if name != worst]
+    assert figures["pm_deg"] == figures[f"pm_deg_esr_{worst}"]
+    assert figures["pm_deg"] < min(others) - 0.3
+
+
 def test_phase_margin_of_positive_feedback_is_not_passed(tmp_path):
     figures, _ = run_bench("loop", "standin_loop.spice", tmp_path,
-                           iload=0, esr=0.1, loop_sign=-1, vref_level=0.8)
+                           iload=0, esr_stage=0, loop_sign=-1, vref_level=0.8)
     assert figures.get("pm_deg", 0) < 50
 
 
@@ -115,14 +148,14 @@ def test_phase_above_zero_is_not_a_margin(tmp_path, bench):
         standin = standin.replace(line, line.replace(" 1k", " -1k"))
     (tmp_path / "standin_rhp.spice").write_text(standin)
     figures, log = run_bench(bench, tmp_path / "standin_rhp.spice", tmp_path,
-                             iload=0, esr=0.1, loop_sign=1, vref_level=0.8)
+                             iload=0, esr_stage=0, loop_sign=1, vref_level=0.8)
     assert "margin is undecided" in log
     assert "pm_deg" not in figures
 
 
 def test_loop_fails_without_core(tmp_path):
     _, log = run_bench("loop", "standin_loop.spice", tmp_path,
-                       iload=0, esr=0.1, loop_sign=1, vref_level=0)
+                       iload=0, esr_stage=0, loop_sign=1, vref_level=0)
     assert "Error: bandgap core not running" in log
 
 

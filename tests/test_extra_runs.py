@@ -59,7 +59,7 @@ def test_config_round_trip(tmp_path):
 def test_crossing_rows_narrowed():
     rows = {row["name"]: row for row in crossings.crossing_rows()}
     assert rows["startup_settle"]["at"] == {"tramp": [1e-5], "iload": [0, 0.01]}
-    assert rows["phase_margin"]["at"] == {"iload": [0, 0.01], "esr": [0.01]}
+    assert rows["phase_margin"]["at"] == {"iload": [0, 0.01]}
     assert rows["phase_margin"]["min"] == 50
     assert "startup_cold_mismatch" not in rows
     assert "regulation" not in rows
