@@ -742,3 +742,16 @@ Transient starts repeated for every analysis
    start gave 74.42 deg and 1.5 ms 73.79 deg, so the 3 ms start stays.
    A larger largest step in the regulation sweep broke the interpolated
    output (its samples stopped at 0.83 and 1.86 ms), so that stays too.
+
+Loop run over the time-out with three ESR values
+   The phase-margin row now takes the worst of 10 mOhm, 0.1 Ohm and
+   0.5 Ohm in one run, so a loop run whose Newton start misses falls back
+   on six 3 ms transient starts, one for each ac analysis, and a retaken
+   start repeats all six. In the clean-clone CI run on this change, the
+   ss_cold no-load run stalled at 0.2 us steps after 12 minutes and had
+   not finished at 0.1 us steps when the bench's 30 minutes ran out, and
+   the four ff_hot runs took 25 to 29 minutes. Summed over their runs the
+   loop bench took 9487 s and the regulation bench 7374 s, against 6334 s
+   and 4193 s in the spec run of the previous entry, so the loop bench
+   costs no more than before against the unchanged regulation bench. The
+   loop bench's time-out is now 90 minutes.
