@@ -157,11 +157,15 @@ While you design, run one bench at one corner, for example
 CI (`.ci/run`) installs its packages, checks that the tools and the PDK are
 present, and runs `make test`. Before the power-down mode, `.ci/run` took
 1310 s (about 22 minutes) of wall time on 8 cores on a clean clone. With the
-power-down benches, the last full clean-clone CI run on this machine took
-3036 s (51 minutes) on 8 cores, against the 30 minutes aimed at: 1912 s for
-the regulator's spec rows, 869 s for its four planted faults and 238 s for
-the core's own loop row. Most of the spec time goes to the runs at ff_hot
-and half of those at ss_cold whose operating point Newton cannot reach
+power-down benches, a clean-clone CI run took 3036 s (51 minutes) on 8
+cores, against the 30 minutes aimed at: 1912 s for the regulator's spec
+rows, 869 s for its four planted faults and 238 s for the core's own loop
+row. The last full clean-clone CI run, with the loop bench taking the three
+ESR values in one run, took 5897 s (98 minutes) on 8 cores of another
+machine: 3886 s for the spec rows, 1566 s for the planted faults and 411 s
+for the core's loop row. The faults' benches did not change, so most of
+the rise is the slower machine. Most of the spec time goes to the runs at
+ff_hot and half of those at ss_cold whose operating point Newton cannot reach
 from a settled transient, so that they take a 3 ms transient start at
 0.1 us steps once for each analysis (design notes, "Transient starts
 repeated for every analysis").
