@@ -96,12 +96,12 @@ foreach esr 10m 100m 500m
   let pm_deg_esr_$esr = 180 + phase_deg_esr_$esr
   print pm_deg_esr_$esr
   let margins[index] = pm_deg_esr_$esr
-  let index = index + 1
 
   * the datasheet's curve at 0.1 Ohm
-  if index = 2
+  if index = 1
     wrdata loop_gain.txt loop_db loop_deg
   end
+  let index = index + 1
 end
 
 * the worst ESR
